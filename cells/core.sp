@@ -1,0 +1,33 @@
+.subckt core A_IN TX_EN RING_EN VBN VBP PD RING OUTP OUTN VDD VSS
+
+* arm latch
+xarm A_IN TX_EN arm VDD VSS arm_latch
+
+* delay lines
+xline1 A_IN arm b RING_EN b tap1 VBN VBP VDD VSS delay_line
+xline2 b VDD VSS VSS c tap2 VBN VBP VDD VSS delay_line
+
+* ring tap
+xring b RING VDD VSS ring_buf
+
+* dummy loads on c, matching what b drives besides the glitch generator
+xdsel c VDD c VSS dummy_tap VDD VSS delay_select
+xdring c dummy_ring VDD VSS ring_buf
+
+* glitch generator and bridge
+xglitch tap1 b tap2 c TX_EN p n VDD VSS glitch_gen
+xbridge p n PD OUTP OUTN VDD VSS hbridge
+
+* wire loads (estimate)
+cw_arm arm VSS 2f
+cw_b b VSS 4f
+cw_c c VSS 4f
+cw_tap1 tap1 VSS 3f
+cw_tap2 tap2 VSS 3f
+cw_p p VSS 3f
+cw_n n VSS 3f
+cw_dummy_tap dummy_tap VSS 0.5f
+cw_dummy_ring dummy_ring VSS 20f
+cw_OUTP OUTP VSS 10f
+cw_OUTN OUTN VSS 10f
+.ends core

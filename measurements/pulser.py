@@ -1,0 +1,108 @@
+"""Figures of the pulser bench, from the waveform and schedule that its deck writes.
+
+usage: python3 -m measurements.pulser [--dir RUN_FOLDER] [--plot FILE.png]
+"""
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measurements import doublet, trim
+from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
+
+TRIGGER_WINDOW_S = 5e-9
+READY_AFTER_SEARCH_S = 300e-9
+SCHEDULE_KEYS = ("fire", "target", "vdd")
+REQUIRED = ("time", "v(outp)", "v(outn)", "ring", "v(clk)", "v(ring_en)", "v(ready)", "code")
+
+
+def searches(time, ring_enable, ready, level):
+    """(RING_EN rise, RING_EN fall) of every search that READY rose after."""
+    rises = crossings(time, ring_enable, level, +1)
+    falls = crossings(time, ring_enable, level, -1)
+    ready_rises = crossings(time, ready, level, +1)
+    found = []
+    for rise in rises:
+        fall = falls[falls > rise]
+        if not len(fall):
+            continue
+        fall = fall[0]
+        if np.any((ready_rises > fall) & (ready_rises < fall + READY_AFTER_SEARCH_S)):
+            found.append((rise, fall))
+    return found
+
+
+def figures(waves, schedule):
+    missing = [name for name in REQUIRED if name not in waves]
+    if missing:
+        raise WaveformError(f"waveform lacks {', '.join(missing)}")
+    time = waves["time"]
+    vdd = schedule["vdd"][0]
+    level = vdd / 2
+    differential = waves["v(outp)"] - waves["v(outn)"]
+    result = []
+
+    score, doublets = doublet.count_doublets(time, differential, schedule["fire"],
+                                             TRIGGER_WINDOW_S)
+    result.append(("doublets", score))
+    for group in doublets:
+        positive, negative = group
+        start, stop = positive.start - 1e-9, negative.end + 2e-9
+        result.append(("lobe_pos_ps", positive.width * 1e12))
+        result.append(("lobe_neg_ps", negative.width * 1e12))
+        result.append(("vpp_mv", doublet.peak_to_peak(time, differential, start, stop) * 1e3))
+        result.append(("band_energy_pct",
+                       doublet.band_energy_fraction(time, differential, start, stop) * 100))
+
+    clock_edges = crossings(time, waves["v(clk)"], level, +1)
+    for enable, disable in searches(time, waves["v(ring_en)"], waves["v(ready)"], level):
+        error, code = trim.search_error(time, waves["ring"], waves["code"], clock_edges,
+                                        enable, disable, schedule["target"][0], level)
+        result.append(("trim_error_steps", error))
+        if code is not None:
+            result.append(("final_code", code))
+    return result
+
+
+def plot(waves, schedule, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = waves["time"]
+    fire = schedule["fire"][0]
+    inside = (time > fire - 0.5e-9) & (time < fire + 3e-9)
+    differential = waves["v(outp)"] - waves["v(outn)"]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot((time[inside] - fire) * 1e9, differential[inside] * 1e3, color="tab:blue")
+    axis.set_xlabel("time after TRIG (ns)")
+    axis.set_ylabel("OUTP - OUTN (mV)")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--plot")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.dir)
+    try:
+        schedule = read_schedule(folder / "schedule.txt", SCHEDULE_KEYS)
+        waves = read_raw(folder / "pulser.raw")
+        values = figures(waves, schedule)
+    except (WaveformError, doublet.MeasurementError) as error:
+        print(f"pulser: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"pulser.{name} = {value:.6g}")
+    if args.plot:
+        plot(waves, schedule, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+`timescale 1ps / 1ps
+
+module trim_cosim #(
+    parameter logic [9:0] TARGET = 10'd310
+) (
+    input  logic [3:0] din,
+    output logic [8:0] dout
+);
+  // d_cosim lists vector bits from the left, so the deck's order is the order written here
+  logic clk, rst_n, pd, ring;
+  logic [4:0] code;
+  logic ring_en, tx_en, ready, trim_ok;
+
+  assign {clk, rst_n, pd, ring} = din;
+  assign dout = {code, ring_en, tx_en, ready, trim_ok};
+
+  trim_ctrl #(.TARGET(TARGET)) ctrl (
+      .CLK(clk),
+      .RST_N(rst_n),
+      .PD(pd),
+      .RING(ring),
+      .CODE(code),
+      .RING_EN(ring_en),
+      .TX_EN(tx_en),
+      .READY(ready),
+      .TRIM_OK(trim_ok)
+  );
+endmodule

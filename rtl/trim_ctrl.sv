@@ -1,0 +1,140 @@
+`timescale 1ps / 1ps
+
+module trim_ctrl #(
+    parameter logic [9:0] TARGET = 10'd310
+) (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       PD,
+    input  logic       RING,
+    output logic [4:0] CODE,
+    output logic       RING_EN,
+    output logic       TX_EN,
+    output logic       READY,
+    output logic       TRIM_OK
+);
+
+  // phase is Gray coded so the decoded window and clear never glitch
+  localparam logic [1:0] SETTLE = 2'b00, COUNT = 2'b01, HOLD = 2'b11, READ = 2'b10;
+  localparam logic [2:0] FINAL = 3'd5, VERIFY = 3'd6, STOP = 3'd7;
+  localparam logic [4:0] WAKE_CYCLES = 5'd24, SETTLE_CYCLES = 5'd2, COUNT_CYCLES = 5'd8;
+
+  logic       clock_enable, gated_clock;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  logic [4:0] code;
+  logic [2:0] step;
+  logic [4:0] timer;
+  logic [1:0] phase;
+  logic       ring_enable, ready, trim_ok, final_below;
+
+  logic       window, clear;
+  logic [1:0] window_sync;
+  logic [1:0] divider;
+  logic [7:0] counter;
+  logic [9:0] count;
+  logic       below;
+
+  // clock gate, closed after READY and while PD is high
+  assign clock_enable = !ready && !PD;
+  clock_gate gate (.clk(CLK), .enable(clock_enable), .gclk(gated_clock));
+
+  // reset release synchronised to the gated clock
+  always_ff @(posedge gated_clock or negedge RST_N or posedge PD)
+    if (!RST_N || PD) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  assign reset_n = reset_sync[1];
+
+  // ring count: enable synchronised to the undivided ring, divider and counter frozen with it
+  assign window = ring_enable && phase == COUNT;
+  assign clear  = phase == SETTLE;
+
+  always_ff @(posedge RING or negedge reset_n)
+    if (!reset_n) window_sync <= 2'b00;
+    else window_sync <= {window_sync[0], window};
+
+  always_ff @(posedge RING or posedge clear)
+    if (clear) divider <= 2'd0;
+    else if (window_sync[1]) divider <= divider + 2'd1;
+
+  always_ff @(negedge divider[1] or posedge clear)
+    if (clear) counter <= 8'd0;
+    else counter <= counter + 8'd1;
+
+  // read two clock cycles after the window closes, when the count is frozen
+  assign count = {counter, divider};
+  assign below = count <= TARGET;
+
+  // successive approximation, final count and verify count
+  always_ff @(posedge gated_clock or negedge reset_n)
+    if (!reset_n) begin
+      code        <= 5'b10000;
+      step        <= 3'd0;
+      timer       <= WAKE_CYCLES + SETTLE_CYCLES - 5'd1;
+      phase       <= SETTLE;
+      ring_enable <= 1'b0;
+      ready       <= 1'b0;
+      trim_ok     <= 1'b0;
+      final_below <= 1'b0;
+    end else if (step == STOP) begin
+      if (timer != 0) timer <= timer - 5'd1;
+      else ready <= 1'b1;
+    end else if (!ring_enable) begin
+      ring_enable <= 1'b1;
+    end else if (timer != 0) begin
+      timer <= timer - 5'd1;
+    end else begin
+      case (phase)
+        SETTLE: begin
+          phase <= COUNT;
+          timer <= COUNT_CYCLES - 5'd1;
+        end
+        COUNT: phase <= HOLD;
+        HOLD:  phase <= READ;
+        READ: begin
+          phase <= SETTLE;
+          timer <= SETTLE_CYCLES - 5'd1;
+          if (step < FINAL) begin
+            if (!below) code[3'd4 - step] <= 1'b0;
+            if (step != 3'd4) code[3'd3 - step] <= 1'b1;
+            step <= step + 3'd1;
+          end else if (step == FINAL) begin
+            final_below <= below;
+            if (code == 5'd31 || (code == 5'd0 && !below)) begin
+              step        <= STOP;
+              ring_enable <= 1'b0;
+            end else begin
+              code <= code + 5'd1;
+              step <= VERIFY;
+            end
+          end else begin
+            trim_ok     <= final_below && !below;
+            code        <= code - 5'd1;
+            step        <= STOP;
+            ring_enable <= 1'b0;
+          end
+        end
+      endcase
+    end
+
+  assign CODE    = code;
+  assign RING_EN = ring_enable;
+  assign TX_EN   = ready;
+  assign READY   = ready;
+  assign TRIM_OK = trim_ok;
+
+endmodule
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+  logic latched;
+
+  always_latch
+    if (!clk) latched = enable;
+
+  assign gclk = clk && latched;
+endmodule

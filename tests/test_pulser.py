@@ -1,0 +1,119 @@
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from measurements import pulser, trim
+from measurements.waveform import WaveformError, read_raw, read_schedule
+from synthetic import doublet as make_doublet
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def write_raw(path, waves):
+    names = list(waves)
+    points = len(waves[names[0]])
+    header = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack([np.asarray(waves[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+
+
+def test_ascii_raw():
+    waves = read_raw(CASES / "short_ascii.raw")
+    assert list(waves) == ["time", "v(outp)"]
+    assert waves["v(outp)"][1] == pytest.approx(0.5)
+
+
+def test_binary_raw_round_trip(tmp_path):
+    write_raw(tmp_path / "a.raw", {"time": [0, 1e-12, 2e-12], "v(outp)": [0, 0.25, 1.0]})
+    waves = read_raw(tmp_path / "a.raw")
+    assert waves["v(outp)"][1] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("name", ["cut_binary.raw", "garbled_ascii.raw", "missing.raw",
+                                  "schedule.txt"])
+def test_bad_raw_fails(name):
+    with pytest.raises(WaveformError):
+        read_raw(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["schedule_garbled.txt", "schedule_no_target.txt",
+                                  "no_schedule.txt"])
+def test_bad_schedule_fails(name):
+    with pytest.raises(WaveformError):
+        read_schedule(CASES / name, pulser.SCHEDULE_KEYS)
+
+
+def test_good_schedule():
+    schedule = read_schedule(CASES / "schedule.txt", pulser.SCHEDULE_KEYS)
+    assert schedule["fire"] == [2e-9, 12e-9, 25e-9]
+    assert schedule["target"] == [310]
+
+
+def _bench_waves():
+    # three doublets, and one search whose final and verify windows hold known ring periods
+    step = 5e-12
+    clock_period = 50e-9
+    time = np.arange(0, 7.2e-6, step)
+    clock = np.where((time / clock_period) % 1.0 < 0.5, 0.0, 1.2)
+    clock_edges = np.arange(clock_period / 2, 7.2e-6, clock_period)
+    enable = 0.1e-6
+    after = clock_edges[clock_edges > enable]
+    windows = [(after[26 + 12 * index], after[34 + 12 * index]) for index in range(7)]
+    disable = windows[6][1] + 2 * clock_period
+    ring = np.zeros_like(time)
+    code = np.full_like(time, 15.0)
+    for index, (start, stop) in enumerate(windows):
+        period = 400e-9 / (305 if index != 6 else 311)
+        inside = (time >= start) & (time < stop)
+        ring[inside] = np.where(((time[inside] - start) / period) % 1.0 < 0.5, 1.2, 0.0)
+    code[(time >= windows[6][0] - 100e-9) & (time < disable)] = 16
+    ring_enable = np.where((time >= enable) & (time < disable), 1.2, 0.0)
+    ready = np.where(time >= disable + 2 * clock_period, 1.2, 0.0)
+    fires = [6.9e-6, 7.0e-6, 7.1e-6]
+    differential = sum(make_doublet(time, fire + 0.3e-9) for fire in fires)
+    return {"time": time, "v(outp)": np.clip(differential, 0, None),
+            "v(outn)": np.clip(-differential, 0, None), "ring": ring, "v(clk)": clock,
+            "v(ring_en)": ring_enable, "v(ready)": ready, "code": code}, fires
+
+
+def test_pulser_figures_known_answers(tmp_path):
+    waves, fires = _bench_waves()
+    write_raw(tmp_path / "pulser.raw", waves)
+    (tmp_path / "schedule.txt").write_text(
+        "fire " + " ".join(str(fire) for fire in fires) + "\ntarget 310\nvdd 1.2\n")
+    values = pulser.figures(read_raw(tmp_path / "pulser.raw"),
+                            read_schedule(tmp_path / "schedule.txt", pulser.SCHEDULE_KEYS))
+    names = [name for name, _ in values]
+    table = dict(values)
+    assert table["doublets"] == 3
+    assert names.count("lobe_pos_ps") == 3
+    assert table["lobe_pos_ps"] == pytest.approx(600, abs=3)
+    assert table["lobe_neg_ps"] == pytest.approx(600, abs=3)
+    assert table["vpp_mv"] == pytest.approx(900, abs=5)
+    assert table["trim_error_steps"] == pytest.approx(5 / 6, abs=0.05)
+    assert table["final_code"] == 15
+
+
+def test_pulser_main_fails_on_missing_files(tmp_path, capsys):
+    shutil.copy(CASES / "schedule.txt", tmp_path / "schedule.txt")
+    import sys
+    argv = sys.argv
+    sys.argv = ["pulser", "--dir", str(tmp_path)]
+    try:
+        assert pulser.main() == 1
+    finally:
+        sys.argv = argv
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def test_pulser_needs_every_vector(tmp_path):
+    waves, fires = _bench_waves()
+    del waves["ring"]
+    write_raw(tmp_path / "pulser.raw", waves)
+    with pytest.raises(WaveformError):
+        pulser.figures(read_raw(tmp_path / "pulser.raw"), read_schedule(CASES / "schedule.txt", pulser.SCHEDULE_KEYS))

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from measurements import trim
+
+CLOCK = 50e-9
+
+
+def square(time, period, phase=0.0):
+    return np.where(((time - phase) / period) % 1.0 < 0.5, 1.2, 0.0)
+
+
+def ring_record(periods, spans, step=5e-12):
+    """A ring that runs at periods[k] during spans[k], from one long time axis."""
+    stop = max(end for _, end in spans)
+    time = np.arange(0, stop, step)
+    ring = np.zeros_like(time)
+    for period, (start, end) in zip(periods, spans):
+        inside = (time >= start) & (time < end)
+        ring[inside] = square(time[inside], period, start)
+    return time, ring
+
+
+def test_ring_count_known_period():
+    time, ring = ring_record([1.29e-9], [(0, 1e-6)])
+    count = trim.ring_count(time, ring, 0.6, 100e-9, 500e-9)
+    assert count == pytest.approx(400e-9 / 1.29e-9, rel=1e-3)
+
+
+def test_ring_count_missing_ring():
+    time = np.arange(0, 1e-6, 1e-11)
+    assert trim.ring_count(time, np.zeros_like(time), 0.6, 0, 5e-7) is None
+
+
+def test_error_steps_known_answer():
+    assert trim.error_steps(310, 305, 311) == pytest.approx(5 / 6)
+    assert trim.error_steps(310, 299, 305) == pytest.approx(11 / 6)
+
+
+def test_error_steps_degenerate_cases():
+    assert trim.error_steps(310, 305, 305) == trim.DEGENERATE
+    # swapped counts give a negative step
+    assert trim.error_steps(310, 311, 305) == trim.DEGENERATE
+    assert trim.error_steps(310, None, 305) == trim.DEGENERATE
+    assert trim.error_steps(310, 305, None) == trim.DEGENERATE
+
+
+def _search(final_period, verify_period, final_code=15, verify_code=16, verify=True):
+    clock = np.arange(10e-9, 20e-6, CLOCK)
+    enable = 5e-9
+    windows = []
+    for index in range(7):
+        first = clock[trim.FIRST_WINDOW_EDGE + trim.WINDOW_PITCH * index]
+        windows.append((first, first + 8 * CLOCK))
+    disable = windows[6][1] + 3 * CLOCK if verify else windows[5][1] + 3 * CLOCK
+    periods = [1.4e-9] * 5 + [final_period, verify_period]
+    time, ring = ring_record(periods, windows if verify else windows[:6])
+    code = np.full_like(time, float(final_code))
+    if verify:
+        code[(time >= windows[6][0] - 2 * CLOCK) & (time <= windows[6][1])] = verify_code
+    if time[-1] < disable:
+        time = np.append(time, disable + 1e-9)
+        ring = np.append(ring, 0.0)
+        code = np.append(code, final_code)
+    return time, ring, code, clock, enable, disable
+
+
+def test_search_error_known_answer():
+    final, verify = 400e-9 / 305, 400e-9 / 311
+    time, ring, code, clock, enable, disable = _search(final, verify)
+    error, final_code = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    assert final_code == 15
+    assert error == pytest.approx(5 / 6, abs=0.05)
+
+
+def test_search_error_far_off():
+    # one step of 6 counts, 11 counts from target: almost two steps
+    final, verify = 400e-9 / 299, 400e-9 / 305
+    time, ring, code, clock, enable, disable = _search(final, verify)
+    error, _ = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    assert error == pytest.approx(11 / 6, abs=0.05)
+
+
+def test_search_error_swapped_windows():
+    final, verify = 400e-9 / 311, 400e-9 / 305
+    time, ring, code, clock, enable, disable = _search(final, verify)
+    error, _ = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    assert error == trim.DEGENERATE
+
+
+def test_search_without_verify_window():
+    time, ring, code, clock, enable, disable = _search(400e-9 / 300, 400e-9 / 300, final_code=31,
+                                                       verify=False)
+    error, final_code = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    assert error == trim.DEGENERATE
+    assert final_code is None
+
+
+def test_search_verify_at_wrong_code():
+    time, ring, code, clock, enable, disable = _search(400e-9 / 305, 400e-9 / 311, verify_code=0)
+    error, _ = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    assert error == trim.DEGENERATE
