@@ -34,7 +34,7 @@ cring ring_in 0 20f
 xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
 xantenna outp outn 0 bench_antenna
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .save v(outp) v(outn)
 
 .control

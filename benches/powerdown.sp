@@ -10,7 +10,7 @@ vvdd supply vdd 0
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
-* one pulse, then power-down with the 20 MHz clock left running
+* one pulse, then 20 us of power-down with the 20 MHz clock left running
 vtrigger trigger_source 0 pwl(0 0 1u 0 1.0001u {vdd} 1.01u {vdd} 1.0101u 0)
 rtrigger trigger_source trig 50
 vpd pd 0 pwl(0 0 1.5u 0 1.5002u {vdd})
@@ -29,27 +29,28 @@ xbtx tx_en high vdd 0 sg13g2_buf_1
 xbin ring_in ring vdd 0 sg13g2_buf_1
 cring ring_in 0 20f
 
-* the logic's clock gate, the first gate on CLK, held shut by PD
+* the logic's clock entry: an and gate that PD holds shut, then its clock gate
 xpdn pd_n pd vdd 0 sg13g2_inv_1
-xgate gclk clk pd_n vdd 0 sg13g2_lgcp_1
+xopen clk_open clk pd_n vdd 0 sg13g2_and2_1
+xgate gclk clk_open pd_n vdd 0 sg13g2_lgcp_1
 cgclk gclk 0 20f
 
 xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
 xantenna outp outn 0 bench_antenna
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .save i(vvdd) i(viref) v(outp) v(outn) v(iref)
 
 .control
-tran 5p 4.01u 0 1n
-meas tran supply_avg avg i(vvdd) from=3.91u to=4.01u
-meas tran reference_avg avg i(viref) from=3.91u to=4.01u
-meas tran pin_v find v(iref) at=4u
+tran 5p 21.5u 0 1n
+meas tran supply_avg avg i(vvdd) from=21.4u to=21.5u
+meas tran reference_avg avg i(viref) from=21.4u to=21.5u
+meas tran pin_v find v(iref) at=21.5u
 let idd_pd_na = (supply_avg + reference_avg) * 1e9
 let supply_na = supply_avg * 1e9
 let reference_na = reference_avg * 1e9
-echo "powerdown.supply_na = $&supply_na"
-echo "powerdown.reference_na = $&reference_na"
-echo "powerdown.idd_pd_na = $&idd_pd_na"
+echo "supply_na = $&supply_na"
+echo "reference_na = $&reference_na"
+echo "idd_pd_na = $&idd_pd_na"
 .endc
 .end

@@ -6,9 +6,8 @@ pulser: whole transmitter with its trim search, power-down and triggers
 * schedule
 .param t_pd_off=1u t_rst=1.1u t_abort=2.5u t_abort_end=2.7u t_search_trig=5u
 .param t_fire1=9u t_fire2=10u t_sleep=11u t_held=50u t_wake=111u t_held_end=118u t_fire3=120u
-.param t_stop=122u target=310
+.param t_stop=122u
 .csparam vdd={vdd}
-.csparam target={target}
 .csparam t_fire1={t_fire1}
 .csparam t_fire2={t_fire2}
 .csparam t_fire3={t_fire3}
@@ -33,7 +32,10 @@ vpd pd 0 pwl(0 {vdd} {t_pd_off} {vdd} {t_pd_off+200p} 0
 + {t_abort} 0 {t_abort+200p} {vdd} {t_abort_end} {vdd} {t_abort_end+200p} 0
 + {t_sleep} 0 {t_sleep+200p} {vdd} {t_wake} {vdd} {t_wake+200p} 0)
 vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+200p} {vdd})
-vclk clk 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+* the clock stops through the long power-down and is back before PD falls
+vclock clock_free 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+vclock_on clock_on 0 pwl(0 {vdd} {t_sleep+1u} {vdd} {t_sleep+1u+1n} 0 {t_wake-1u} 0 {t_wake-1u+1n} {vdd})
+bclock clk 0 v=min(v(clock_free), v(clock_on))
 
 * trim logic in icarus; its outputs reach the pulser through kit buffers
 aadc [clk rst_n pd ring_in] [clk_d rst_n_d pd_d ring_d] logic_in
@@ -61,23 +63,22 @@ cring ring_in 0 20f
 xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
 xantenna outp outn 0 bench_antenna
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .save v(outp) v(outn) v(xp.xcore.b) v(clk) v(ring_en) v(ready) v(trim_ok) v(c4) v(c3) v(c2) v(c1) v(c0) v(iref)
 
 .control
-tran 5p 122u 0 1n
+tran 5p 122u 0 5n
 let ring = v(xp.xcore.b)
 let code = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd
 set filetype=binary
 write pulser.raw v(outp) v(outn) ring v(clk) v(ring_en) v(ready) code
 echo "fire $&t_fire1 $&t_fire2 $&t_fire3" > schedule.txt
-echo "target $&target" >> schedule.txt
 echo "vdd $&vdd" >> schedule.txt
 meas tran iref_pin_max max v(iref) from=1.2u to=11u
 let iref_pin_mv = iref_pin_max * 1000
-echo "pulser.iref_pin_mv = $&iref_pin_mv"
+echo "iref_pin_mv = $&iref_pin_mv"
 meas tran trim_ok_end find v(trim_ok) at=121.9u
 let trim_ok_level = trim_ok_end / vdd
-echo "pulser.trim_ok = $&trim_ok_level"
+echo "trim_ok = $&trim_ok_level"
 .endc
 .end

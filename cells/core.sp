@@ -3,9 +3,9 @@
 * arm latch
 xarm A_IN TX_EN arm VDD VSS arm_latch
 
-* delay lines
+* delay lines; line 2 idles while the ring runs
 xline1 A_IN arm b RING_EN b tap1 VBN VBP VDD VSS delay_line
-xline2 b VDD VSS VSS c tap2 VBN VBP VDD VSS delay_line
+xline2 b TX_EN VSS VSS c tap2 VBN VBP VDD VSS delay_line
 
 * ring tap
 xring b RING VDD VSS ring_buf

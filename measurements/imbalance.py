@@ -26,6 +26,8 @@ def figures(waves, fires):
     result = [("doublets", score)]
     for group in doublets:
         result.append(("area_imbalance_pct", doublet.area_imbalance(group) * 100))
+        positive, negative = group
+        result.append(("width_difference_ps", (negative.width - positive.width) * 1e12))
     return result
 
 
@@ -40,7 +42,7 @@ def main():
         print(f"imbalance: {error}", file=sys.stderr)
         return 1
     for name, value in values:
-        print(f"imbalance.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

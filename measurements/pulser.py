@@ -5,6 +5,7 @@ usage: python3 -m measurements.pulser [--dir RUN_FOLDER] [--plot FILE.png]
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,27 +15,35 @@ from measurements.waveform import WaveformError, crossings, read_raw, read_sched
 
 TRIGGER_WINDOW_S = 5e-9
 READY_AFTER_SEARCH_S = 300e-9
-SCHEDULE_KEYS = ("fire", "target", "vdd")
+SCHEDULE_KEYS = ("fire", "vdd")
+TARGET_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "trim_ctrl.sv"
 REQUIRED = ("time", "v(outp)", "v(outn)", "ring", "v(clk)", "v(ring_en)", "v(ready)", "code")
 
 
+def logic_target(source=TARGET_SOURCE):
+    """The ring count that the trim logic searches for, from its RTL."""
+    if not source.is_file():
+        raise WaveformError(f"no trim logic source {source}")
+    found = re.search(r"parameter\s+logic\s*\[9:0\]\s*TARGET\s*=\s*10'd(\d+)", source.read_text())
+    if not found:
+        raise WaveformError(f"{source}: no TARGET parameter")
+    return int(found.group(1))
+
+
 def searches(time, ring_enable, ready, level):
-    """(RING_EN rise, RING_EN fall) of every search that READY rose after."""
+    """The RING_EN pulses of every search that READY rose after."""
     rises = crossings(time, ring_enable, level, +1)
     falls = crossings(time, ring_enable, level, -1)
     ready_rises = crossings(time, ready, level, +1)
     found = []
-    for rise in rises:
-        fall = falls[falls > rise]
-        if not len(fall):
-            continue
-        fall = fall[0]
-        if np.any((ready_rises > fall) & (ready_rises < fall + READY_AFTER_SEARCH_S)):
-            found.append((rise, fall))
+    for pulses in trim.group_pulses(rises, falls):
+        end = pulses[-1][1]
+        if np.any((ready_rises > end) & (ready_rises < end + READY_AFTER_SEARCH_S)):
+            found.append(pulses)
     return found
 
 
-def figures(waves, schedule):
+def figures(waves, schedule, target):
     missing = [name for name in REQUIRED if name not in waves]
     if missing:
         raise WaveformError(f"waveform lacks {', '.join(missing)}")
@@ -57,9 +66,9 @@ def figures(waves, schedule):
                        doublet.band_energy_fraction(time, differential, start, stop) * 100))
 
     clock_edges = crossings(time, waves["v(clk)"], level, +1)
-    for enable, disable in searches(time, waves["v(ring_en)"], waves["v(ready)"], level):
-        error, code = trim.search_error(time, waves["ring"], waves["code"], clock_edges,
-                                        enable, disable, schedule["target"][0], level)
+    for pulses in searches(time, waves["v(ring_en)"], waves["v(ready)"], level):
+        error, code = trim.search_error(time, waves["ring"], waves["code"], clock_edges, pulses,
+                                        target, level)
         result.append(("trim_error_steps", error))
         if code is not None:
             result.append(("final_code", code))
@@ -93,12 +102,12 @@ def main():
     try:
         schedule = read_schedule(folder / "schedule.txt", SCHEDULE_KEYS)
         waves = read_raw(folder / "pulser.raw")
-        values = figures(waves, schedule)
+        values = figures(waves, schedule, logic_target())
     except (WaveformError, doublet.MeasurementError) as error:
         print(f"pulser: {error}", file=sys.stderr)
         return 1
     for name, value in values:
-        print(f"pulser.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     if args.plot:
         plot(waves, schedule, args.plot)
     return 0

@@ -4,11 +4,14 @@ import numpy as np
 from measurements.waveform import crossings
 
 WINDOW_S = 400e-9
-# clock edges from RING_EN rising to the first count window, and between windows
-FIRST_WINDOW_EDGE = 26
-WINDOW_PITCH = 12
+# RING_EN is high once for each count: the window opens on the second clock edge after
+# RING_EN rises and closes eight edges later
+WINDOW_FIRST_EDGE = 1
 WINDOW_EDGES = 8
-FINAL, VERIFY = 5, 6
+# a search counts five trials, the final code and the code above it
+COUNTS = 7
+# RING_EN pulses closer than this belong to one search
+SEARCH_GAP_S = 200e-9
 DEGENERATE = 99.0
 
 
@@ -32,31 +35,40 @@ def error_steps(target, count, count_next):
     return abs(target - count) / step
 
 
-def count_windows(clock_edges, enable_time, disable_time):
-    """The count windows of one search, from the clock's rising edges after RING_EN rose.
-
-    A window that does not close before RING_EN falls is missing (None).
-    """
-    after = clock_edges[clock_edges > enable_time]
-    windows = []
-    for index in range(VERIFY + 1):
-        first = FIRST_WINDOW_EDGE + WINDOW_PITCH * index
-        last = first + WINDOW_EDGES
-        if last >= len(after) or after[last] > disable_time:
-            windows.append(None)
+def group_pulses(rises, falls, gap=SEARCH_GAP_S):
+    """(rise, fall) pairs of RING_EN grouped into searches."""
+    searches = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            break
+        pulse = (rise, later[0])
+        if searches and rise - searches[-1][-1][1] < gap:
+            searches[-1].append(pulse)
         else:
-            windows.append((after[first], after[last]))
-    return windows
+            searches.append([pulse])
+    return searches
 
 
-def search_error(time, ring, code, clock_edges, enable_time, disable_time, target, level):
-    """Trim error of the search whose RING_EN was high from enable_time to disable_time.
+def window(clock_edges, pulse):
+    """The count window inside one RING_EN pulse, or None where the pulse is too short."""
+    rise, fall = pulse
+    after = clock_edges[clock_edges > rise]
+    last = WINDOW_FIRST_EDGE + WINDOW_EDGES
+    if last >= len(after) or after[last] > fall:
+        return None
+    return after[WINDOW_FIRST_EDGE], after[last]
 
-    code is the CODE bus as a number against time; the verify window must run at the final code
-    plus one, or the figure is degenerate.
+
+def search_error(time, ring, code, clock_edges, pulses, target, level):
+    """Trim error of one search, given its RING_EN pulses.
+
+    The last two counts must be the final code and the code above it; a search that skipped its
+    verify count, or stopped short, is degenerate. code is the CODE bus as a number against time.
     """
-    windows = count_windows(clock_edges, enable_time, disable_time)
-    final, verify = windows[FINAL], windows[VERIFY]
+    if len(pulses) != COUNTS:
+        return DEGENERATE, None
+    final, verify = window(clock_edges, pulses[-2]), window(clock_edges, pulses[-1])
     if final is None or verify is None:
         return DEGENERATE, None
     final_code = round(float(np.interp(0.5 * sum(final), time, code)))

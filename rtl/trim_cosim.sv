@@ -1,8 +1,6 @@
 `timescale 1ps / 1ps
 
-module trim_cosim #(
-    parameter logic [9:0] TARGET = 10'd310
-) (
+module trim_cosim (
     input  logic [3:0] din,
     output logic [8:0] dout
 );
@@ -14,7 +12,7 @@ module trim_cosim #(
   assign {clk, rst_n, pd, ring} = din;
   assign dout = {code, ring_en, tx_en, ready, trim_ok};
 
-  trim_ctrl #(.TARGET(TARGET)) ctrl (
+  trim_ctrl ctrl (
       .CLK(clk),
       .RST_N(rst_n),
       .PD(pd),

@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module trim_ctrl #(
-    parameter logic [9:0] TARGET = 10'd310
+    parameter logic [9:0] TARGET = 10'd301
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -19,7 +19,7 @@ module trim_ctrl #(
   localparam logic [2:0] FINAL = 3'd5, VERIFY = 3'd6, STOP = 3'd7;
   localparam logic [4:0] WAKE_CYCLES = 5'd24, SETTLE_CYCLES = 5'd2, COUNT_CYCLES = 5'd8;
 
-  logic       clock_enable, gated_clock;
+  logic       clock_open, clock_enable, gated_clock;
   logic [1:0] reset_sync;
   logic       reset_n;
 
@@ -36,9 +36,11 @@ module trim_ctrl #(
   logic [9:0] count;
   logic       below;
 
-  // clock gate, closed after READY and while PD is high
+  // CLK stops at its first gate while PD is high, so a running clock draws nothing in power-down;
+  // the clock gate behind it closes after READY
+  assign clock_open   = CLK && !PD;
   assign clock_enable = !ready && !PD;
-  clock_gate gate (.clk(CLK), .enable(clock_enable), .gclk(gated_clock));
+  clock_gate gate (.clk(clock_open), .enable(clock_enable), .gclk(gated_clock));
 
   // reset release synchronised to the gated clock
   always_ff @(posedge gated_clock or negedge RST_N or posedge PD)
@@ -80,10 +82,10 @@ module trim_ctrl #(
     end else if (step == STOP) begin
       if (timer != 0) timer <= timer - 5'd1;
       else ready <= 1'b1;
-    end else if (!ring_enable) begin
-      ring_enable <= 1'b1;
     end else if (timer != 0) begin
       timer <= timer - 5'd1;
+      // the ring runs from two cycles before each window until the read
+      if (phase == SETTLE && timer == SETTLE_CYCLES) ring_enable <= 1'b1;
     end else begin
       case (phase)
         SETTLE: begin
@@ -91,10 +93,14 @@ module trim_ctrl #(
           timer <= COUNT_CYCLES - 5'd1;
         end
         COUNT: phase <= HOLD;
-        HOLD:  phase <= READ;
+        HOLD: begin
+          phase       <= READ;
+          ring_enable <= 1'b0;
+        end
         READ: begin
-          phase <= SETTLE;
-          timer <= SETTLE_CYCLES - 5'd1;
+          phase       <= SETTLE;
+          timer       <= SETTLE_CYCLES - 5'd1;
+          ring_enable <= 1'b1;
           if (step < FINAL) begin
             if (!below) code[3'd4 - step] <= 1'b0;
             if (step != 3'd4) code[3'd3 - step] <= 1'b1;

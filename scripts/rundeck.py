@@ -9,6 +9,7 @@ kit's standard cells are included ahead of it. Lines of the form 'name = number'
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -95,7 +96,7 @@ def main():
                                 stderr=subprocess.STDOUT, env=env)
     text = (out / "run.log").read_text(errors="replace")
     for line in text.splitlines():
-        if " = " in line and not line.startswith(("Warning", "Note")) and "." in line.split("=")[0]:
+        if re.match(r"^[A-Za-z_][\w.]* = -?[\d.]", line):
             print(line.strip(), flush=True)
     if result.returncode != 0 or "Error" in text:
         print(f"rundeck: ngspice failed, see {out / 'run.log'}", file=sys.stderr)

@@ -18,9 +18,10 @@ def _waves(first_heights, second_heights):
 def test_imbalance_per_doublet_known_answers():
     values = imbalance.figures(_waves((0.5, 0.4), (0.4, 0.5)), [2e-9, 12e-9])
     assert values[0] == ("doublets", 2)
-    assert [name for name, _ in values[1:]] == ["area_imbalance_pct"] * 2
+    assert [name for name, _ in values[1:]] == ["area_imbalance_pct", "width_difference_ps"] * 2
     assert values[1][1] == pytest.approx(100 * 0.1 / 0.9, rel=0.01)
-    assert values[2][1] == pytest.approx(100 * 0.1 / 0.9, rel=0.01)
+    assert values[3][1] == pytest.approx(100 * 0.1 / 0.9, rel=0.01)
+    assert values[2][1] == pytest.approx(0, abs=2)
 
 
 def test_balanced_doublets_read_zero():
@@ -32,3 +33,14 @@ def test_missing_doublet_fails():
     waves = _waves((0.45, 0.45), (0.45, 0.45))
     with pytest.raises(doublet.MeasurementError):
         imbalance.figures(waves, [2e-9, 12e-9, 16e-9])
+
+
+def test_width_difference_sign():
+    time = record(20e-9)
+    differential = (make_doublet(time, 2.3e-9, width=600e-12, negative_width=650e-12)
+                    + make_doublet(time, 12.3e-9, width=650e-12, negative_width=600e-12))
+    waves = {"time": time, "v(outp)": np.clip(differential, 0, None),
+             "v(outn)": np.clip(-differential, 0, None)}
+    table = imbalance.figures(waves, [2e-9, 12e-9])
+    assert table[2][1] == pytest.approx(50, abs=2)
+    assert table[4][1] == pytest.approx(-50, abs=2)

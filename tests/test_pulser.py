@@ -41,7 +41,7 @@ def test_bad_raw_fails(name):
         read_raw(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["schedule_garbled.txt", "schedule_no_target.txt",
+@pytest.mark.parametrize("name", ["schedule_garbled.txt", "schedule_no_vdd.txt",
                                   "no_schedule.txt"])
 def test_bad_schedule_fails(name):
     with pytest.raises(WaveformError):
@@ -51,29 +51,30 @@ def test_bad_schedule_fails(name):
 def test_good_schedule():
     schedule = read_schedule(CASES / "schedule.txt", pulser.SCHEDULE_KEYS)
     assert schedule["fire"] == [2e-9, 12e-9, 25e-9]
-    assert schedule["target"] == [310]
 
 
 def _bench_waves():
-    # three doublets, and one search whose final and verify windows hold known ring periods
+    # three doublets, and one search whose RING_EN pulses once for each of its seven counts,
+    # with known ring periods in the final and verify windows
     step = 5e-12
     clock_period = 50e-9
     time = np.arange(0, 7.2e-6, step)
     clock = np.where((time / clock_period) % 1.0 < 0.5, 0.0, 1.2)
     clock_edges = np.arange(clock_period / 2, 7.2e-6, clock_period)
-    enable = 0.1e-6
-    after = clock_edges[clock_edges > enable]
-    windows = [(after[26 + 12 * index], after[34 + 12 * index]) for index in range(7)]
-    disable = windows[6][1] + 2 * clock_period
     ring = np.zeros_like(time)
+    ring_enable = np.zeros_like(time)
     code = np.full_like(time, 15.0)
-    for index, (start, stop) in enumerate(windows):
+    for index in range(7):
+        rise = clock_edges[30 + 12 * index] + 1e-9
+        after = clock_edges[clock_edges > rise]
+        start, stop, fall = after[1], after[9], after[10] + 1e-9
+        ring_enable[(time >= rise) & (time < fall)] = 1.2
         period = 400e-9 / (305 if index != 6 else 311)
         inside = (time >= start) & (time < stop)
         ring[inside] = np.where(((time[inside] - start) / period) % 1.0 < 0.5, 1.2, 0.0)
-    code[(time >= windows[6][0] - 100e-9) & (time < disable)] = 16
-    ring_enable = np.where((time >= enable) & (time < disable), 1.2, 0.0)
-    ready = np.where(time >= disable + 2 * clock_period, 1.2, 0.0)
+        if index == 6:
+            code[(time >= rise - clock_period) & (time < fall + clock_period)] = 16
+    ready = np.where(time >= fall + 2 * clock_period, 1.2, 0.0)
     fires = [6.9e-6, 7.0e-6, 7.1e-6]
     differential = sum(make_doublet(time, fire + 0.3e-9) for fire in fires)
     return {"time": time, "v(outp)": np.clip(differential, 0, None),
@@ -85,9 +86,9 @@ def test_pulser_figures_known_answers(tmp_path):
     waves, fires = _bench_waves()
     write_raw(tmp_path / "pulser.raw", waves)
     (tmp_path / "schedule.txt").write_text(
-        "fire " + " ".join(str(fire) for fire in fires) + "\ntarget 310\nvdd 1.2\n")
+        "fire " + " ".join(str(fire) for fire in fires) + "\nvdd 1.2\n")
     values = pulser.figures(read_raw(tmp_path / "pulser.raw"),
-                            read_schedule(tmp_path / "schedule.txt", pulser.SCHEDULE_KEYS))
+                            read_schedule(tmp_path / "schedule.txt", pulser.SCHEDULE_KEYS), 310)
     names = [name for name, _ in values]
     table = dict(values)
     assert table["doublets"] == 3
@@ -116,4 +117,17 @@ def test_pulser_needs_every_vector(tmp_path):
     del waves["ring"]
     write_raw(tmp_path / "pulser.raw", waves)
     with pytest.raises(WaveformError):
-        pulser.figures(read_raw(tmp_path / "pulser.raw"), read_schedule(CASES / "schedule.txt", pulser.SCHEDULE_KEYS))
+        pulser.figures(read_raw(tmp_path / "pulser.raw"),
+                       read_schedule(CASES / "schedule.txt", pulser.SCHEDULE_KEYS), 310)
+
+
+def test_logic_target_from_rtl(tmp_path):
+    assert 200 < pulser.logic_target() < 400
+    source = tmp_path / "trim_ctrl.sv"
+    source.write_text("module trim_ctrl #(parameter logic [9:0] TARGET = 10'd301) ();\nendmodule\n")
+    assert pulser.logic_target(source) == 301
+    source.write_text("module trim_ctrl ();\nendmodule\n")
+    with pytest.raises(WaveformError):
+        pulser.logic_target(source)
+    with pytest.raises(WaveformError):
+        pulser.logic_target(tmp_path / "missing.sv")

@@ -45,58 +45,64 @@ def test_error_steps_degenerate_cases():
     assert trim.error_steps(310, 305, None) == trim.DEGENERATE
 
 
-def _search(final_period, verify_period, final_code=15, verify_code=16, verify=True):
+def _search(final_period, verify_period, final_code=15, verify_code=16, counts=7):
+    """A search whose RING_EN pulses once for each count, rising two edges before the window."""
     clock = np.arange(10e-9, 20e-6, CLOCK)
-    enable = 5e-9
-    windows = []
-    for index in range(7):
-        first = clock[trim.FIRST_WINDOW_EDGE + trim.WINDOW_PITCH * index]
-        windows.append((first, first + 8 * CLOCK))
-    disable = windows[6][1] + 3 * CLOCK if verify else windows[5][1] + 3 * CLOCK
-    periods = [1.4e-9] * 5 + [final_period, verify_period]
-    time, ring = ring_record(periods, windows if verify else windows[:6])
+    pulses, windows = [], []
+    for index in range(counts):
+        rise = clock[40 + 12 * index] + 1e-9
+        after = clock[clock > rise]
+        windows.append((after[1], after[9]))
+        pulses.append((rise, after[10] + 1e-9))
+    periods = [1.4e-9] * (counts - 2) + [final_period, verify_period]
+    time, ring = ring_record(periods, windows)
     code = np.full_like(time, float(final_code))
-    if verify:
-        code[(time >= windows[6][0] - 2 * CLOCK) & (time <= windows[6][1])] = verify_code
-    if time[-1] < disable:
-        time = np.append(time, disable + 1e-9)
-        ring = np.append(ring, 0.0)
-        code = np.append(code, final_code)
-    return time, ring, code, clock, enable, disable
+    if counts == 7:
+        code[time >= pulses[-1][0] - CLOCK] = verify_code
+    return time, ring, code, clock, pulses
 
 
 def test_search_error_known_answer():
-    final, verify = 400e-9 / 305, 400e-9 / 311
-    time, ring, code, clock, enable, disable = _search(final, verify)
-    error, final_code = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    time, ring, code, clock, pulses = _search(400e-9 / 305, 400e-9 / 311)
+    error, final_code = trim.search_error(time, ring, code, clock, pulses, 310, 0.6)
     assert final_code == 15
     assert error == pytest.approx(5 / 6, abs=0.05)
 
 
 def test_search_error_far_off():
     # one step of 6 counts, 11 counts from target: almost two steps
-    final, verify = 400e-9 / 299, 400e-9 / 305
-    time, ring, code, clock, enable, disable = _search(final, verify)
-    error, _ = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    time, ring, code, clock, pulses = _search(400e-9 / 299, 400e-9 / 305)
+    error, _ = trim.search_error(time, ring, code, clock, pulses, 310, 0.6)
     assert error == pytest.approx(11 / 6, abs=0.05)
 
 
 def test_search_error_swapped_windows():
-    final, verify = 400e-9 / 311, 400e-9 / 305
-    time, ring, code, clock, enable, disable = _search(final, verify)
-    error, _ = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    time, ring, code, clock, pulses = _search(400e-9 / 311, 400e-9 / 305)
+    error, _ = trim.search_error(time, ring, code, clock, pulses, 310, 0.6)
     assert error == trim.DEGENERATE
 
 
-def test_search_without_verify_window():
-    time, ring, code, clock, enable, disable = _search(400e-9 / 300, 400e-9 / 300, final_code=31,
-                                                       verify=False)
-    error, final_code = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+def test_search_without_verify_count():
+    time, ring, code, clock, pulses = _search(400e-9 / 300, 400e-9 / 300, final_code=31, counts=6)
+    error, final_code = trim.search_error(time, ring, code, clock, pulses, 310, 0.6)
     assert error == trim.DEGENERATE
     assert final_code is None
 
 
 def test_search_verify_at_wrong_code():
-    time, ring, code, clock, enable, disable = _search(400e-9 / 305, 400e-9 / 311, verify_code=0)
-    error, _ = trim.search_error(time, ring, code, clock, enable, disable, 310, 0.6)
+    time, ring, code, clock, pulses = _search(400e-9 / 305, 400e-9 / 311, verify_code=0)
+    error, _ = trim.search_error(time, ring, code, clock, pulses, 310, 0.6)
     assert error == trim.DEGENERATE
+
+
+def test_window_inside_pulse():
+    clock = np.arange(0, 2e-6, CLOCK)
+    assert trim.window(clock, (clock[3] + 1e-9, clock[14] + 1e-9)) == (clock[5], clock[13])
+    assert trim.window(clock, (clock[3] + 1e-9, clock[8] + 1e-9)) is None
+
+
+def test_pulses_grouped_by_search():
+    rises = np.array([1.0, 1.6, 2.2, 9.0, 9.6]) * 1e-6
+    falls = rises + 0.55e-6
+    groups = trim.group_pulses(rises, falls)
+    assert [len(group) for group in groups] == [3, 2]

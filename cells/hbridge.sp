@@ -1,0 +1,82 @@
+.subckt hbridge P N PD OUTP OUTN VDD VSS
+
+* power-down inverse
+xpdbn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static, minimum
+xpdbp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ static, minimum
+
+* leg p: input gate and taper
+xenpa en_p P enm_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ small p load
+xenpb enm_p pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked pair
+xenpc en_p P VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small p load
+xenpd en_p pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ static input
+xb1pn buf1_p en_p VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper
+xb1pp buf1_p en_p VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper
+xb2pn buf2_p buf1_p VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ taper
+xb2pp buf2_p buf1_p VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ taper
+
+* leg p: skewed split, fast rise and slow fall
+xdrpn drv_p buf2_p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ sets width balance
+xdrpp drv_p buf2_p VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ fast rise
+
+* leg p: gate drivers, nmos off before pmos on and the reverse
+xgppn gp_p drv_p VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ late pmos on
+xgppp gp_p drv_p VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 $ early pmos off
+xgnpa gn_p drv_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ early nmos off
+xgnpb gn_p PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ hold off at pd
+xgnpc gn_p drv_p gnm_p VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ late nmos on
+xgnpd gnm_p PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ stacked pull-up
+
+* leg p: output pair
+xoutpp OUTP gp_p VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 $ 150 ohm pair at typ
+xoutpn OUTP gn_p VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 $ 150 ohm pair at typ
+
+* leg n: input gate and taper
+xenna en_n N enm_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ small n load
+xennb enm_n pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked pair
+xennc en_n N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small n load
+xennd en_n pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ static input
+xb1nn buf1_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper
+xb1np buf1_n en_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper
+xb2nn buf2_n buf1_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ taper
+xb2np buf2_n buf1_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ taper
+
+* leg n: skewed split, fast rise and slow fall
+xdrnn drv_n buf2_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ sets width balance
+xdrnp drv_n buf2_n VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ fast rise
+
+* leg n: gate drivers, nmos off before pmos on and the reverse
+xgpnn gp_n drv_n VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ late pmos on
+xgpnp gp_n drv_n VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 $ early pmos off
+xgnna gn_n drv_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ early nmos off
+xgnnb gn_n PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ hold off at pd
+xgnnc gn_n drv_n gnm_n VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ late nmos on
+xgnnd gnm_n PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ stacked pull-up
+
+* leg n: output pair
+xoutnp OUTN gp_n VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 $ 150 ohm pair at typ
+xoutnn OUTN gn_n VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 $ 150 ohm pair at typ
+
+* wire loads (estimate)
+cw_P P VSS 2f
+cw_N N VSS 2f
+cw_PD PD VSS 3f
+cw_pdb pdb VSS 2f
+cw_en_p en_p VSS 0.5f
+cw_enm_p enm_p VSS 0.5f
+cw_buf1_p buf1_p VSS 0.5f
+cw_buf2_p buf2_p VSS 1f
+cw_drv_p drv_p VSS 2f
+cw_gnm_p gnm_p VSS 1f
+cw_gp_p gp_p VSS 3f
+cw_gn_p gn_p VSS 3f
+cw_en_n en_n VSS 0.5f
+cw_enm_n enm_n VSS 0.5f
+cw_buf1_n buf1_n VSS 0.5f
+cw_buf2_n buf2_n VSS 1f
+cw_drv_n drv_n VSS 2f
+cw_gnm_n gnm_n VSS 1f
+cw_gp_n gp_n VSS 3f
+cw_gn_n gn_n VSS 3f
+cw_OUTP OUTP VSS 6f
+cw_OUTN OUTN VSS 6f
+.ends hbridge
