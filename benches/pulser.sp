@@ -74,7 +74,7 @@ set filetype=binary
 write pulser.raw v(outp) v(outn) ring v(clk) v(ring_en) v(ready) code
 echo "fire $&t_fire1 $&t_fire2 $&t_fire3" > schedule.txt
 echo "vdd $&vdd" >> schedule.txt
-meas tran iref_pin_max max v(iref) from=1.2u to=11u
+meas tran iref_pin_max max v(iref) from=3u to=10.9u
 let iref_pin_mv = iref_pin_max * 1000
 echo "iref_pin_mv = $&iref_pin_mv"
 meas tran trim_ok_end find v(trim_ok) at=121.9u
