@@ -17,7 +17,7 @@ TRIGGER_WINDOW_S = 5e-9
 READY_AFTER_SEARCH_S = 300e-9
 SCHEDULE_KEYS = ("fire", "vdd")
 TARGET_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "trim_ctrl.sv"
-REQUIRED = ("time", "v(outp)", "v(outn)", "ring", "v(clk)", "v(ring_en)", "v(ready)", "code")
+REQUIRED = ("time", "v(outp)", "v(outn)", "v(ring)", "v(clk)", "v(ring_en)", "v(ready)", "code")
 
 
 def logic_target(source=TARGET_SOURCE):
@@ -67,7 +67,7 @@ def figures(waves, schedule, target):
 
     clock_edges = crossings(time, waves["v(clk)"], level, +1)
     for pulses in searches(time, waves["v(ring_en)"], waves["v(ready)"], level):
-        error, code = trim.search_error(time, waves["ring"], waves["code"], clock_edges, pulses,
+        error, code = trim.search_error(time, waves["v(ring)"], waves["code"], clock_edges, pulses,
                                         target, level)
         result.append(("trim_error_steps", error))
         if code is not None:

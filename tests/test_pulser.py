@@ -78,7 +78,7 @@ def _bench_waves():
     fires = [6.9e-6, 7.0e-6, 7.1e-6]
     differential = sum(make_doublet(time, fire + 0.3e-9) for fire in fires)
     return {"time": time, "v(outp)": np.clip(differential, 0, None),
-            "v(outn)": np.clip(-differential, 0, None), "ring": ring, "v(clk)": clock,
+            "v(outn)": np.clip(-differential, 0, None), "v(ring)": ring, "v(clk)": clock,
             "v(ring_en)": ring_enable, "v(ready)": ready, "code": code}, fires
 
 
@@ -114,7 +114,7 @@ def test_pulser_main_fails_on_missing_files(tmp_path, capsys):
 
 def test_pulser_needs_every_vector(tmp_path):
     waves, fires = _bench_waves()
-    del waves["ring"]
+    del waves["v(ring)"]
     write_raw(tmp_path / "pulser.raw", waves)
     with pytest.raises(WaveformError):
         pulser.figures(read_raw(tmp_path / "pulser.raw"),
