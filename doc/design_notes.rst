@@ -131,9 +131,13 @@ Simulation time of the search
    a bench with two searches would have taken hours. Each event on the RING input of the
    cosimulated logic also cuts the time step, which doubles the cost of a ring period. Fix: the
    default trapezoidal method with ``reltol=1e-3`` (3.4 times faster, ring period within 1.5 %
-   of the tight setting), the ring stopped outside the count windows and their settling cycles,
-   and delay_line2 held idle during the search (its ARM is TX_EN). The pulser bench still takes
-   over an hour at one corner.
+   of the tight setting), the ring stopped outside the count windows, the bench clock stopped
+   through the long power-down, and delay_line2 held idle during the search (its ARM is TX_EN).
+   Any XSPICE event instance in a deck, the cosimulated logic included, still makes ngspice take
+   about four times as many time points. With the ring running from two cycles before each
+   window the pulser bench took 75 minutes at the slow corners and 108 to 112 at typ and
+   fast_hot, so the ring now starts with the window, which removes about a sixth of its running
+   time.
 
 Clock running through power-down
    With the 20 MHz clock left running, the clock gate's own clock nodes drew about 400 nA at

@@ -155,12 +155,14 @@ same cases as the review.
        line 2, but glitch_gen is gated by the same TX_EN. The input load of line 2 on B does not
        depend on ARM.
      - pulser bench (doublets after both searches), imbalance bench
-   * - The ring runs only from the two settling cycles before each count window until the read,
-       not for the whole search.
-     - The counter is cleared during the settling cycles while the ring already runs, so the
-       window synchroniser is flushed before the window opens. The count freezes when the window
-       closes, one cycle before the ring stops, and is read a cycle later. The ring always starts
-       from both lines low, because the select then follows the inverted feedback.
+   * - The ring runs only through each count window and the cycle after it, not for the whole
+       search.
+     - The counter is cleared asynchronously during the settling cycles, with no ring edge
+       needed. The window synchroniser is flushed by the ring edges in the cycle after each
+       window, before the ring stops, so it is low when the next window opens. The count freezes
+       when the window closes and is read a cycle after the ring stops. The ring always starts
+       from line 1 settled low, and its start-up falls inside every window alike, so it shifts
+       every count the same way.
      - pulser bench at every corner (``trim_error_steps``)
    * - CLK passes an AND gate with PD ahead of the clock gate.
      - PD high holds the gate's output low, so nothing behind the pin toggles. PD falling opens the

@@ -4,9 +4,8 @@ import numpy as np
 from measurements.waveform import crossings
 
 WINDOW_S = 400e-9
-# RING_EN is high once for each count: the window opens on the second clock edge after
-# RING_EN rises and closes eight edges later
-WINDOW_FIRST_EDGE = 1
+# RING_EN is high once for each count: the window opens on the clock edge that raises RING_EN
+# and closes eight edges later, one edge before RING_EN falls
 WINDOW_EDGES = 8
 # a search counts five trials, the final code and the code above it
 COUNTS = 7
@@ -53,11 +52,12 @@ def group_pulses(rises, falls, gap=SEARCH_GAP_S):
 def window(clock_edges, pulse):
     """The count window inside one RING_EN pulse, or None where the pulse is too short."""
     rise, fall = pulse
+    before = clock_edges[clock_edges <= rise]
     after = clock_edges[clock_edges > rise]
-    last = WINDOW_FIRST_EDGE + WINDOW_EDGES
-    if last >= len(after) or after[last] > fall:
+    last = WINDOW_EDGES - 1
+    if not len(before) or last >= len(after) or after[last] > fall:
         return None
-    return after[WINDOW_FIRST_EDGE], after[last]
+    return before[-1], after[last]
 
 
 def search_error(time, ring, code, clock_edges, pulses, target, level):

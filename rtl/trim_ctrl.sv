@@ -84,13 +84,14 @@ module trim_ctrl #(
       else ready <= 1'b1;
     end else if (timer != 0) begin
       timer <= timer - 5'd1;
-      // the ring runs from two cycles before each window until the read
-      if (phase == SETTLE && timer == SETTLE_CYCLES) ring_enable <= 1'b1;
     end else begin
       case (phase)
+        // the ring runs only through the window and the cycle after it, which flushes the
+        // window synchroniser before the ring stops
         SETTLE: begin
-          phase <= COUNT;
-          timer <= COUNT_CYCLES - 5'd1;
+          phase       <= COUNT;
+          timer       <= COUNT_CYCLES - 5'd1;
+          ring_enable <= 1'b1;
         end
         COUNT: phase <= HOLD;
         HOLD: begin
@@ -98,9 +99,8 @@ module trim_ctrl #(
           ring_enable <= 1'b0;
         end
         READ: begin
-          phase       <= SETTLE;
-          timer       <= SETTLE_CYCLES - 5'd1;
-          ring_enable <= 1'b1;
+          phase <= SETTLE;
+          timer <= SETTLE_CYCLES - 5'd1;
           if (step < FINAL) begin
             if (!below) code[3'd4 - step] <= 1'b0;
             if (step != 3'd4) code[3'd3 - step] <= 1'b1;
@@ -108,17 +108,15 @@ module trim_ctrl #(
           end else if (step == FINAL) begin
             final_below <= below;
             if (code == 5'd31 || (code == 5'd0 && !below)) begin
-              step        <= STOP;
-              ring_enable <= 1'b0;
+              step <= STOP;
             end else begin
               code <= code + 5'd1;
               step <= VERIFY;
             end
           end else begin
-            trim_ok     <= final_below && !below;
-            code        <= code - 5'd1;
-            step        <= STOP;
-            ring_enable <= 1'b0;
+            trim_ok <= final_below && !below;
+            code    <= code - 5'd1;
+            step    <= STOP;
           end
         end
       endcase

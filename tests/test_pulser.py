@@ -65,9 +65,9 @@ def _bench_waves():
     ring_enable = np.zeros_like(time)
     code = np.full_like(time, 15.0)
     for index in range(7):
-        rise = clock_edges[30 + 12 * index] + 1e-9
-        after = clock_edges[clock_edges > rise]
-        start, stop, fall = after[1], after[9], after[10] + 1e-9
+        edge = 30 + 12 * index
+        rise = clock_edges[edge] + 1e-9
+        start, stop, fall = clock_edges[edge], clock_edges[edge + 8], clock_edges[edge + 9] + 1e-9
         ring_enable[(time >= rise) & (time < fall)] = 1.2
         period = 400e-9 / (305 if index != 6 else 311)
         inside = (time >= start) & (time < stop)

@@ -46,14 +46,13 @@ def test_error_steps_degenerate_cases():
 
 
 def _search(final_period, verify_period, final_code=15, verify_code=16, counts=7):
-    """A search whose RING_EN pulses once for each count, rising two edges before the window."""
+    """A search whose RING_EN pulses once for each count, rising with its window."""
     clock = np.arange(10e-9, 20e-6, CLOCK)
     pulses, windows = [], []
     for index in range(counts):
-        rise = clock[40 + 12 * index] + 1e-9
-        after = clock[clock > rise]
-        windows.append((after[1], after[9]))
-        pulses.append((rise, after[10] + 1e-9))
+        edge = 40 + 12 * index
+        windows.append((clock[edge], clock[edge + 8]))
+        pulses.append((clock[edge] + 1e-9, clock[edge + 9] + 1e-9))
     periods = [1.4e-9] * (counts - 2) + [final_period, verify_period]
     time, ring = ring_record(periods, windows)
     code = np.full_like(time, float(final_code))
@@ -97,7 +96,7 @@ def test_search_verify_at_wrong_code():
 
 def test_window_inside_pulse():
     clock = np.arange(0, 2e-6, CLOCK)
-    assert trim.window(clock, (clock[3] + 1e-9, clock[14] + 1e-9)) == (clock[5], clock[13])
+    assert trim.window(clock, (clock[3] + 1e-9, clock[12] + 1e-9)) == (clock[3], clock[11])
     assert trim.window(clock, (clock[3] + 1e-9, clock[8] + 1e-9)) is None
 
 

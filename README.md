@@ -33,7 +33,35 @@ typical corner, with the trim logic cosimulated in ngspice through d_cosim. The 
 come from the runs named beside them; rows of the specification that are not met, and parts that
 are not built, stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|---|---|
+| main_typ, main_corners | pulser.doublets | 3 | 3 | 3 | 3 | FH_DOUBLETS | A |
+| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 574 to 575 | 615 to 616 | 606 to 608 | FH_POS | A |
+| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 576 | 612 to 614 | 607 | FH_NEG | A |
+| output_swing | pulser.vpp_mv | at least 400 mV | 1005 | 698 | 646 | FH_VPP | A |
+| band_energy | pulser.band_energy_pct | at least 50 % | 85.5 | 93.0 | 92.5 | FH_BAND | A |
+| trim_search | pulser.trim_error_steps | at most 1 | 0.83, 0.84 | 99 (not met) | 99 (not met) | FH_TRIM | A |
+| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 5.47 worst | | | | A |
+| average_power | power.avg_power_uw | at most 60 uW | 23.6 | | | | A |
+| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 828.8 | A |
+| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 85.5 | 93.0 | 92.5 | FH_BAND | A |
+| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 18.5 | 828.8 (not met) | A |
+
+Every figure is from the schematic (transistors with estimated wire loads), not from an extracted
+layout, and no figure comes from the model, which is not built yet. Run A is `.ci/run` (with
+`signoff run signoff/lompulse.toml`) in a clean clone of the commit "Stop the bench clock while it
+is not needed, follow the gated ring in the trim figure, set the search target" (2026-12-19). Its pulser figures were read from that run's waveforms with the
+present `measurements/pulser.py`, because the run's own post step still looked for the ring under
+another name. In that run the ring ran from two clock cycles before each count window. The
+present RTL starts it with the window, which moves the trim counts by a fraction of a count, so
+the next CI run replaces the trim figures. The doublet at typ (run A) is in `doc/doublet_typ.png`,
+made by `python3 -m measurements.pulser --plot`.
+
+The trim search runs out of range at both slow corners: at code 31 the ring counts 254.5 periods
+in 400 ns at slow_cold and 261.0 at slow_hot, against a target of 301, so the search stops at code
+31 and the lobes stay at 606 to 616 ps. The rows that are not met, and the parts not built yet
+(the model, the logic bench and flow, the drawn core and the planted faults), are listed in
+`signoff/pending`.
 
 ## Commands
 
@@ -45,7 +73,9 @@ RESULTS_TABLE
 | `make blocks` | the block benches in `benches/blocks` at one corner (`CORNER=typ`) |
 
 `make pulser CORNER=slow_cold` runs the main job at another corner of the locked table. The
-pulser bench takes about TYP_MINUTES minutes at one corner on one core.
+pulser bench takes well over an hour at one corner on one core (75 to 112 minutes in run A below),
+because its two searches run about 5,000 ring periods with the logic cosimulated. `make test`
+takes seconds.
 
 ## Sign-off
 
