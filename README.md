@@ -35,16 +35,16 @@ are not built, stand in `signoff/pending`.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|---|---|
-| main_typ, main_corners | pulser.doublets | 3 | 3 | 3 | 3 | FH_DOUBLETS | A |
-| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 574 to 575 | 615 to 616 | 606 to 608 | FH_POS | A |
-| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 576 | 612 to 614 | 607 | FH_NEG | A |
-| output_swing | pulser.vpp_mv | at least 400 mV | 1005 | 698 | 646 | FH_VPP | A |
-| band_energy | pulser.band_energy_pct | at least 50 % | 85.5 | 93.0 | 92.5 | FH_BAND | A |
-| trim_search | pulser.trim_error_steps | at most 1 | 0.83, 0.84 | 99 (not met) | 99 (not met) | FH_TRIM | A |
+| main_typ, main_corners | pulser.doublets | 3 | 3 | 3 | 3 | not run (C) | A |
+| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 574 to 575 | 615 to 616 | 606 to 608 | not run (C) | A |
+| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 576 | 612 to 614 | 607 | not run (C) | A |
+| output_swing | pulser.vpp_mv | at least 400 mV | 1005 | 698 | 646 | not run (C) | A |
+| band_energy | pulser.band_energy_pct | at least 50 % | 85.5 | 93.0 | 92.5 | not run (C) | A |
+| trim_search | pulser.trim_error_steps | at most 1 | 0.83, 0.84 | 99 (not met) | 99 (not met) | not run (C) | A |
 | lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 5.47 worst | | | | A |
 | average_power | power.avg_power_uw | at most 60 uW | 23.6 | | | | A |
 | powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 828.8 | A |
-| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 85.5 | 93.0 | 92.5 | FH_BAND | A |
+| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 85.5 | 93.0 | 92.5 | not run (C) | A |
 | powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 18.5 | 828.8 (not met) | A |
 
 Every figure is from the schematic (transistors with estimated wire loads), not from an extracted
@@ -54,8 +54,9 @@ is not needed, follow the gated ring in the trim figure, set the search target" 
 present `measurements/pulser.py`, because the run's own post step still looked for the ring under
 another name. In that run the ring ran from two clock cycles before each count window. The
 present RTL starts it with the window, which moves the trim counts by a fraction of a count, so
-the next CI run replaces the trim figures. The doublet at typ (run A) is in `doc/doublet_typ.png`,
-made by `python3 -m measurements.pulser --plot`.
+the next CI run replaces the trim figures. (C) The pulser run at fast_hot reached
+the bench's 115-minute limit in run A and was stopped, so it has no figures yet. The doublet at typ
+(run A) is in `doc/doublet_typ.png`, made by `python3 -m measurements.pulser --plot`.
 
 The trim search runs out of range at both slow corners: at code 31 the ring counts 254.5 periods
 in 400 ns at slow_cold and 261.0 at slow_hot, against a target of 301, so the search stops at code
