@@ -26,6 +26,12 @@ Decoupling at power-down
 Pin switch leakage
    A 1u/0.5u pin switch leaked 13 nA into IREF at fast_hot. Fix: 0.5u/1u, 7 nA.
 
+Settling after large code steps
+   In the pulser bench at typ the ring counted 289.4 periods at code 8 right after the code 16
+   trial, but 284.5 at the same code right after code 7, so the two-cycle wait does not settle the
+   bias after the large steps of the first trials. The search can then end one code off. Open:
+   less decoupling on VBP or more current in the reference diodes, checked with a 16 to 8 step.
+
 Delay line
 ----------
 
@@ -138,6 +144,11 @@ Simulation time of the search
    window the pulser bench took 75 minutes at the slow corners and 108 to 112 at typ and
    fast_hot, so the ring now starts with the window, which removes about a sixth of its running
    time.
+
+Port order of the cosimulated logic
+   The first cosimulation fed PD into RST_N, because d_cosim maps the listed nodes of a vector
+   onto its bits from the left (the most significant bit first). Fix: the cosimulation top packs
+   its ports by concatenation in the order the deck lists them.
 
 Clock running through power-down
    With the 20 MHz clock left running, the clock gate's own clock nodes drew about 400 nA at
