@@ -1,7 +1,9 @@
 `timescale 1ps / 1ps
 
 module trim_ctrl #(
-    parameter logic [9:0] TARGET = 10'd301
+    parameter logic [9:0] TARGET = 10'd301,
+    // a 16-to-8 code step comes within 0.1 of a step in 11.1 cycles at worst (slow_hot)
+    parameter int SETTLE_CYCLES = 13
 ) (
     input  logic       CLK,
     input  logic       RST_N,
@@ -17,7 +19,22 @@ module trim_ctrl #(
   // phase is Gray coded so the decoded window and clear never glitch
   localparam logic [1:0] SETTLE = 2'b00, COUNT = 2'b01, HOLD = 2'b11, READ = 2'b10;
   localparam logic [2:0] FINAL = 3'd5, VERIFY = 3'd6, STOP = 3'd7;
-  localparam logic [4:0] WAKE_CYCLES = 5'd24, SETTLE_CYCLES = 5'd2, COUNT_CYCLES = 5'd8;
+  localparam int WAKE_CYCLES = 24, COUNT_CYCLES = 8;
+
+  // one timer serves the wake wait, the settling wait and the count window
+  localparam int TIMER_BITS = 6;
+  localparam int TIMER_MAX = (1 << TIMER_BITS) - 1;
+  localparam logic [TIMER_BITS-1:0] WAKE_LOAD = TIMER_BITS'(WAKE_CYCLES + SETTLE_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] SETTLE_LOAD = TIMER_BITS'(SETTLE_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] COUNT_LOAD = TIMER_BITS'(COUNT_CYCLES - 1);
+
+  // a loaded value that does not fit wraps to a short wait, so it stops elaboration
+  if (SETTLE_CYCLES < 1 || WAKE_CYCLES + SETTLE_CYCLES - 1 > TIMER_MAX) begin : settle_check
+    $error("trim_ctrl: WAKE_CYCLES + SETTLE_CYCLES - 1 does not fit the timer");
+  end
+  if (COUNT_CYCLES < 1 || COUNT_CYCLES - 1 > TIMER_MAX) begin : count_check
+    $error("trim_ctrl: COUNT_CYCLES - 1 does not fit the timer");
+  end
 
   logic       clock_open, clock_enable, gated_clock;
   logic [1:0] reset_sync;
@@ -25,7 +42,7 @@ module trim_ctrl #(
 
   logic [4:0] code;
   logic [2:0] step;
-  logic [4:0] timer;
+  logic [TIMER_BITS-1:0] timer;
   logic [1:0] phase;
   logic       ring_enable, ready, trim_ok, final_below;
 
@@ -73,24 +90,24 @@ module trim_ctrl #(
     if (!reset_n) begin
       code        <= 5'b10000;
       step        <= 3'd0;
-      timer       <= WAKE_CYCLES + SETTLE_CYCLES - 5'd1;
+      timer       <= WAKE_LOAD;
       phase       <= SETTLE;
       ring_enable <= 1'b0;
       ready       <= 1'b0;
       trim_ok     <= 1'b0;
       final_below <= 1'b0;
     end else if (step == STOP) begin
-      if (timer != 0) timer <= timer - 5'd1;
+      if (timer != 0) timer <= timer - 1'b1;
       else ready <= 1'b1;
     end else if (timer != 0) begin
-      timer <= timer - 5'd1;
+      timer <= timer - 1'b1;
     end else begin
       case (phase)
         // the ring runs only through the window and the cycle after it, which flushes the
         // window synchroniser before the ring stops
         SETTLE: begin
           phase       <= COUNT;
-          timer       <= COUNT_CYCLES - 5'd1;
+          timer       <= COUNT_LOAD;
           ring_enable <= 1'b1;
         end
         COUNT: phase <= HOLD;
@@ -100,7 +117,7 @@ module trim_ctrl #(
         end
         READ: begin
           phase <= SETTLE;
-          timer <= SETTLE_CYCLES - 5'd1;
+          timer <= SETTLE_LOAD;
           if (step < FINAL) begin
             if (!below) code[3'd4 - step] <= 1'b0;
             if (step != 3'd4) code[3'd3 - step] <= 1'b1;

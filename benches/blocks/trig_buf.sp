@@ -1,19 +1,21 @@
 trigger buffer and arm latch
-.option method=gear reltol=1e-4
+.include benches/fixtures.inc
+.option reltol=1e-3 trtol=1
 
 .param edge_fast=0.1n
 .param edge_slow=2n
 
-* input select of delay_line1, about 2 um of gate on A_IN and on ARM
-.subckt select_load IN ARM VDD VSS
-xn1 out IN nm VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-xn2 nm ARM VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-xp1 out IN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-xp2 out ARM VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-cout out VSS 3f
-.ends select_load
-
 vdd vdd 0 {vdd}
+
+* bias at code 16, one bank for each edge rate so that neither line kicks the other
+xireff ireff 0 bench_iref
+xirefs irefs 0 bench_iref
+vhigh highs 0 {vdd}
+vlow lows 0 0
+rhigh highs high 50
+rlow lows low 50
+xbiasf ireff high low low low low low vbnf vbpf vdd 0 bias_bank
+xbiass irefs high low low low low low vbns vbps vdd 0 bias_bank
 
 * edges are 10 to 90 %, so the source ramps over 1.25 times the edge. The period is
 * longer than the run because repeated pulses stopped it with 'timestep too small'.
@@ -22,15 +24,18 @@ vslow srcs 0 pulse(0 {vdd} 1n {1.25*edge_slow} {1.25*edge_slow} 4n 40n)
 rfast srcf trigf 50
 rslow srcs trigs 50
 
-* one buffer for each edge rate, loaded as in the macro
+* one buffer for each edge rate, loaded as in the macro by the arm latch and delay_line1;
+* the line's TAP and OUT bound the positive lobe, so their offset stands for its width
 xbf trigf af vdd 0 trig_buf
 xlf af vdd armf vdd 0 arm_latch
-xsf af armf vdd 0 select_load
+xdf af armf low low bf tapf vbnf vbpf vdd 0 delay_line
 caf af 0 10f
+cbf bf 0 10f
 xbs trigs as vdd 0 trig_buf
 xls as vdd arms vdd 0 arm_latch
-xss as arms vdd 0 select_load
+xds as arms low low bs taps vbns vbps vdd 0 delay_line
 cas as 0 10f
+cbs bs 0 10f
 
 * arm latch cases: TRIG pulse with TX_EN low, TX_EN rising with TRIG low, TRIG pulse
 * while armed, TX_EN falling with TRIG high, TX_EN rising with TRIG high, TRIG falling
@@ -41,11 +46,11 @@ vtx txin 0 pwl(0 0 6n 0 6.05n {vdd} 20n {vdd} 20.05n 0 24n 0 24.05n {vdd})
 xtx txen txin vdd 0 sg13g2_buf_1
 xbt trigt at vdd 0 trig_buf
 xlt at txen armt vdd 0 arm_latch
-xst at armt vdd 0 select_load
+xdt at armt low low bt tapt vbnf vbpf vdd 0 delay_line
 cat at 0 10f
 
 .control
-save v(vdd) v(trigf) v(af) v(trigs) v(as) v(trigt) v(at) v(txen) v(armt)
+save v(vdd) v(trigf) v(af) v(trigs) v(as) v(trigt) v(at) v(txen) v(armt) v(tapf) v(taps) v(bf) v(bs)
 tran 1p 34n 0 2p
 let supply = v(vdd)[0]
 let half = 0.5*supply
@@ -81,6 +86,22 @@ echo "trig_buf.edge_fast_rise_ps = $&edge_fast_rise_ps"
 echo "trig_buf.edge_fast_fall_ps = $&edge_fast_fall_ps"
 echo "trig_buf.edge_slow_rise_ps = $&edge_slow_rise_ps"
 echo "trig_buf.edge_slow_fall_ps = $&edge_slow_fall_ps"
+
+* select output, and the line delay from TAP to OUT that bounds the positive lobe
+meas tran tfr trig v(tapf) val=lo rise=1 targ v(tapf) val=hi rise=1
+meas tran tsr trig v(taps) val=lo rise=1 targ v(taps) val=hi rise=1
+meas tran lf trig v(tapf) val=half rise=1 targ v(bf) val=half rise=1
+meas tran ls trig v(taps) val=half rise=1 targ v(bs) val=half rise=1
+let tap_edge_fast_ps = tfr*1e12
+let tap_edge_slow_ps = tsr*1e12
+let line_fast_ps = lf*1e12
+let line_slow_ps = ls*1e12
+let line_edge_diff_ps = (ls-lf)*1e12
+echo "trig_buf.tap_edge_fast_ps = $&tap_edge_fast_ps"
+echo "trig_buf.tap_edge_slow_ps = $&tap_edge_slow_ps"
+echo "trig_buf.line_fast_ps = $&line_fast_ps"
+echo "trig_buf.line_slow_ps = $&line_slow_ps"
+echo "trig_buf.line_edge_diff_ps = $&line_edge_diff_ps"
 
 * arm latch: levels in each case, and the disarm and re-arm delays
 meas tran arm_idle max v(armt) from=0.5n to=5.9n
