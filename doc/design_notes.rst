@@ -28,9 +28,13 @@ Pin switch leakage
 
 Settling after large code steps
    In the pulser bench at typ the ring counted 289.4 periods at code 8 right after the code 16
-   trial, but 284.5 at the same code right after code 7, so the two-cycle wait does not settle the
-   bias after the large steps of the first trials. The search can then end one code off. Open:
-   less decoupling on VBP or more current in the reference diodes, checked with a 16 to 8 step.
+   trial, but 284.5 at the same code right after code 7, so the two-cycle wait of release 0.1 did
+   not settle the bias after the large steps of the first trials. The settling bench
+   (``benches/blocks/settle.sp``) steps CODE through kit buffers and takes the time until the
+   starving current stays within 0.1 of one code step. A 16 to 8 step takes 10.1 cycles at typ
+   and 11.1 at slow_hot, the slowest corner (8.9 at slow_cold), and 7 to 8 takes at most 4.6.
+   Fix: a settling wait of 13 clock cycles (SETTLE_CYCLES), in a timer wide enough for the wake
+   wait and the settling wait together.
 
 Delay line
 ----------
@@ -67,10 +71,14 @@ Trigger buffer
 --------------
 
 Two-inverter buffer too slow on a 2 ns edge
-   A plain two-inverter buffer left a 59 to 79 ps edge at A_IN at typical and 65 to 90 ps at
-   slow_cold for a 2 ns trigger edge, because the second stage holds the first one back (Miller)
-   and larger devices stop helping. Fix: four inverters, which give a 24 to 49 ps edge whatever
-   the trigger edge.
+   A plain two-inverter buffer leaves a 98 ps edge at A_IN for a 2 ns trigger at typ (111 ps at
+   slow_cold), against 35 ps with four inverters, and release 0.1 kept four stages for that
+   reason. The edge at A_IN does not set the lobe, because the select of delay_line1 squares it
+   and the lobe spans the line from TAP1 on. With the real arm latch and select as load, the line
+   delay for a 2 ns trigger differs from that for a 0.1 ns trigger by -0.35 ps at typ and -0.59 ps
+   at slow_cold (``benches/blocks/trig_buf.sp``). Fix: two stages, as the specification names.
+   The 2 ns edge adds 157 to 377 ps of trigger-to-lobe delay, which moves only the start of the
+   doublet.
 
 Schmitt input stage
    A Schmitt first stage, or weak feedback from the output, gave no faster edge (70 to 95 ps) and
@@ -124,10 +132,34 @@ Output sized by on-resistance
    swing at slow_hot. Fix: 32/20 um, 143 ohm at typical.
 
 Power-down leakage of the output pair
-   The off output PMOS (32 um) leak about 120 nA each at fast_hot while the floating outputs sit
-   near 0 V, and the block leaks 413 nA in all. This is within the 1 uA limit of the whole macro
-   but far from the 100 nA stretch. Open: longer L or stacked off devices in the predrivers and a
-   sleep scheme for the output pair.
+   The off output PMOS (32 um) leak about 120 nA each at fast_hot, and the predrivers about
+   180 nA more. Fix: every predriver device that is off at power-down takes its supply from a
+   virtual rail that PD cuts (a 40u/0.3u PMOS header and a 16u NMOS footer, each rail with about
+   5 pF of MOS decoupling), and both output NMOS share a 130u footer. The block draws 81.8 nA at
+   fast_hot in power-down, against 262 nA before.
+
+Power-down current read too early
+   The H-bridge bench averaged its current 20 to 120 ns after PD rose, while the floating outputs
+   were still charging their 300 fF pads, and the figure (413 nA) moved with the time-step
+   settings between 138 and 413 nA. Fix: the current is averaged from 28 to 30 us.
+
+Long devices do not cut NMOS leakage
+   An off sg13_lv_nmos at fast_hot leaks 1.9, 5.4, 9.9 and 13.1 nA/um at L = 0.13, 0.2, 0.3 and
+   0.5 um, while a PMOS leaks 4.3, 1.0, 0.55 and 0.33 nA/um. Fix: only the PMOS sleep devices
+   are long.
+
+Stacked sleep device of the same width
+   A sleep device as wide as what it stacks cuts leakage only 1.7 to 3.6 times. Fix: virtual
+   rails shared by the whole predriver, with one header and one footer.
+
+Output footer against swing
+   An 80u footer under 20u output NMOS cost 6 % of swing at fast_hot (1314 to 1238 mV). Fix: a
+   130u footer, 26u output NMOS and NMOS gate drivers scaled by 1.3.
+
+Virtual rail droop
+   With 1.5 to 3 pF of decoupling on the virtual rails the lobes came out up to 10 ps (positive)
+   and 16 ps (negative) short, because the predriver edges draw their charge from the rails.
+   Fix: about 5 pF on the header rail and 6 pF on the footer rail.
 
 Pulser
 ------
