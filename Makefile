@@ -1,11 +1,22 @@
 CORNER ?= typ
 PYTHON ?= python3
+CONFIG := signoff/lompulse.toml
+BLOCK_CONFIG := benches/blocks/blocks.toml
 RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
-BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+BLOCKS = $(shell awk -F'"' '/^\[\[/ { section = $$0 } section == "[[bench]]" && /^name *=/ { print $$2 }' $(BLOCK_CONFIG))
+CROSSED := fast_low,slow_high,slow_cold
+RUN := build/sim
 
-.PHONY: all rtl test pulser blocks signoff clean
+# matplotlib needs a writable configuration folder, and HOME may be empty
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all deps rtl test check pulser blocks crossed signoff clean
 
 all: rtl
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
+	  numpy scipy pytest matplotlib
 
 rtl: build/rtl/trim_cosim.vvp
 
@@ -16,17 +27,34 @@ build/rtl/trim_cosim.vvp: $(RTL)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-pulser: rtl
-	$(PYTHON) scripts/rundeck.py benches/pulser.sp --corner $(CORNER) --out build/sim/pulser/$(CORNER)
-	$(PYTHON) -m measurements.pulser --dir build/sim/pulser/$(CORNER) --plot build/sim/pulser/$(CORNER)/doublet.png
+check: deps rtl test
 
-blocks: rtl
+# the run folder is $(RUN)/pulser/$(CORNER)/spec/pulser/$(CORNER)
+pulser: rtl
+	signoff sim $(CONFIG) pulser --corner $(CORNER) -j 1 --out $(RUN)/pulser/$(CORNER)
+	$(PYTHON) -m measurements.pulser --dir $(RUN)/pulser/$(CORNER)/spec/pulser/$(CORNER) \
+	  --plot $(RUN)/pulser/$(CORNER)/doublet.png
+
+blocks:
 	for block in $(BLOCKS); do \
-	  $(PYTHON) scripts/rundeck.py benches/blocks/$$block.sp --corner $(CORNER) --out build/sim/blocks/$$block/$(CORNER) || exit 1; \
+	  signoff sim $(BLOCK_CONFIG) $$block --corner $(CORNER) -j 1 \
+	    --out $(RUN)/blocks/$$block/$(CORNER) || exit 1; \
 	done
 
+# every block bench at the crossed corners and slow_cold, with the figures in one dated file
+crossed:
+	mkdir -p build/crossed
+	status=0; result=build/crossed/crossed-$$(date -u +%Y-%m-%d).txt; \
+	echo "block benches at $(CROSSED), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > $$result; \
+	for block in $(BLOCKS); do \
+	  echo "== $$block" >> $$result; \
+	  signoff sim $(BLOCK_CONFIG) $$block --corner $(CROSSED) -j 1 \
+	    --out $(RUN)/crossed/$$block >> $$result 2>&1 || status=1; \
+	done; \
+	echo "written $$result"; exit $$status
+
 signoff: rtl
-	signoff run signoff/lompulse.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

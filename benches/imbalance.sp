@@ -17,7 +17,8 @@ vtrigger trigger_source 0 pwl(0 0
 + {t_fire1} 0 {t_fire1+100p} {vdd} {t_fire1+10n} {vdd} {t_fire1+10.1n} 0
 + {t_fire2} 0 {t_fire2+100p} {vdd} {t_fire2+10n} {vdd} {t_fire2+10.1n} 0)
 rtrigger trigger_source trig 50
-vpd pd 0 0
+vpd pd_source 0 0
+rpd pd_source pd 50
 
 * code 16, armed, ring off, through the kit buffers that the logic drives them with
 vhigh high 0 pwl(0 0 200n {vdd})
@@ -34,11 +35,11 @@ cring ring_in 0 20f
 xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
 xantenna outp outn 0 bench_antenna
 
-.option reltol=1e-3
+.option reltol=1e-3 trtol=1
 .save v(outp) v(outn)
 
 .control
-tran 5p 3.02u 0 1n
+tran 5p 3.02u 0 20n
 set filetype=binary
 write imbalance.raw v(outp) v(outn)
 echo "fire $&t_fire1 $&t_fire2" > schedule.txt

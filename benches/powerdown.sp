@@ -13,8 +13,10 @@ viref iref_source iref 0
 * one pulse, then 20 us of power-down with the 20 MHz clock left running
 vtrigger trigger_source 0 pwl(0 0 1u 0 1.0001u {vdd} 1.01u {vdd} 1.0101u 0)
 rtrigger trigger_source trig 50
-vpd pd 0 pwl(0 0 1.5u 0 1.5002u {vdd})
-vclk clk 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+vpd pd_source 0 pwl(0 0 1.5u 0 1.5002u {vdd})
+rpd pd_source pd 50
+vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+rclock clock_source clk 50
 
 * code 16 and the enables as the logic leaves them: TX_EN falls with PD
 vhigh high 0 pwl(0 0 200n {vdd} 1.5u {vdd} 1.5002u 0)
@@ -38,11 +40,11 @@ cgclk gclk 0 20f
 xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
 xantenna outp outn 0 bench_antenna
 
-.option reltol=1e-3
+.option reltol=1e-3 trtol=1
 .save i(vvdd) i(viref) v(outp) v(outn) v(iref)
 
 .control
-tran 5p 21.5u 0 1n
+tran 5p 21.5u 0 20n
 meas tran supply_avg avg i(vvdd) from=21.4u to=21.5u
 meas tran reference_avg avg i(viref) from=21.4u to=21.5u
 meas tran pin_v find v(iref) at=21.5u

@@ -25,8 +25,10 @@ def figures(waves, fires):
             f"{score} clean doublets for {len(fires)} triggers; the areas are not comparable")
     result = [("doublets", score)]
     for group in doublets:
-        result.append(("area_imbalance_pct", doublet.area_imbalance(group) * 100))
         positive, negative = group
+        result.append(("area_imbalance_pct", doublet.area_imbalance(group) * 100))
+        result.append(("lobe_pos_ps", positive.width * 1e12))
+        result.append(("lobe_neg_ps", negative.width * 1e12))
         result.append(("width_difference_ps", (negative.width - positive.width) * 1e12))
     return result
 
@@ -37,7 +39,8 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     try:
-        values = figures(read_raw(folder / "imbalance.raw"), read_schedule(folder / "schedule.txt", ("fire",))["fire"])
+        fires = read_schedule(folder / "schedule.txt", ("fire",))["fire"]
+        values = figures(read_raw(folder / "imbalance.raw"), fires)
     except (WaveformError, doublet.MeasurementError) as error:
         print(f"imbalance: {error}", file=sys.stderr)
         return 1

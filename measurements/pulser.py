@@ -1,4 +1,4 @@
-"""Figures of the pulser bench, from the waveform and schedule that its deck writes.
+"""Figures of the pulser and wake benches, from the waveform and schedule that each deck writes.
 
 usage: python3 -m measurements.pulser [--dir RUN_FOLDER] [--plot FILE.png]
 """
@@ -14,7 +14,8 @@ from measurements import doublet, trim
 from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
 
 TRIGGER_WINDOW_S = 5e-9
-READY_AFTER_SEARCH_S = 300e-9
+# READY rises a settling time after the verify count, up to 12 clock cycles
+READY_AFTER_SEARCH_S = 1e-6
 SCHEDULE_KEYS = ("fire", "vdd")
 TARGET_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "trim_ctrl.sv"
 REQUIRED = ("time", "v(outp)", "v(outn)", "v(ring)", "v(clk)", "v(ring_en)", "v(ready)", "code")
@@ -65,8 +66,12 @@ def figures(waves, schedule, target):
         result.append(("band_energy_pct",
                        doublet.band_energy_fraction(time, differential, start, stop) * 100))
 
+    # a record with no completed search reads as degenerate rather than printing nothing
     clock_edges = crossings(time, waves["v(clk)"], level, +1)
-    for pulses in searches(time, waves["v(ring_en)"], waves["v(ready)"], level):
+    completed = searches(time, waves["v(ring_en)"], waves["v(ready)"], level)
+    if not completed:
+        result.append(("trim_error_steps", trim.DEGENERATE))
+    for pulses in completed:
         error, code = trim.search_error(time, waves["v(ring)"], waves["code"], clock_edges, pulses,
                                         target, level)
         result.append(("trim_error_steps", error))
@@ -93,7 +98,7 @@ def plot(waves, schedule, path):
     figure.savefig(path)
 
 
-def main():
+def main(bench="pulser"):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--plot")
@@ -101,10 +106,10 @@ def main():
     folder = pathlib.Path(args.dir)
     try:
         schedule = read_schedule(folder / "schedule.txt", SCHEDULE_KEYS)
-        waves = read_raw(folder / "pulser.raw")
+        waves = read_raw(folder / f"{bench}.raw")
         values = figures(waves, schedule, logic_target())
     except (WaveformError, doublet.MeasurementError) as error:
-        print(f"pulser: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in values:
         print(f"{name} = {value:.6g}")

@@ -18,10 +18,11 @@ def _waves(first_heights, second_heights):
 def test_imbalance_per_doublet_known_answers():
     values = imbalance.figures(_waves((0.5, 0.4), (0.4, 0.5)), [2e-9, 12e-9])
     assert values[0] == ("doublets", 2)
-    assert [name for name, _ in values[1:]] == ["area_imbalance_pct", "width_difference_ps"] * 2
+    assert [name for name, _ in values[1:]] == [
+        "area_imbalance_pct", "lobe_pos_ps", "lobe_neg_ps", "width_difference_ps"] * 2
     assert values[1][1] == pytest.approx(100 * 0.1 / 0.9, rel=0.01)
-    assert values[3][1] == pytest.approx(100 * 0.1 / 0.9, rel=0.01)
-    assert values[2][1] == pytest.approx(0, abs=2)
+    assert values[5][1] == pytest.approx(100 * 0.1 / 0.9, rel=0.01)
+    assert values[4][1] == pytest.approx(0, abs=2)
 
 
 def test_balanced_doublets_read_zero():
@@ -42,5 +43,18 @@ def test_width_difference_sign():
     waves = {"time": time, "v(outp)": np.clip(differential, 0, None),
              "v(outn)": np.clip(-differential, 0, None)}
     table = imbalance.figures(waves, [2e-9, 12e-9])
-    assert table[2][1] == pytest.approx(50, abs=2)
-    assert table[4][1] == pytest.approx(-50, abs=2)
+    assert table[4][1] == pytest.approx(50, abs=2)
+    assert table[8][1] == pytest.approx(-50, abs=2)
+
+
+def test_lobe_widths_of_every_sample():
+    time = record(20e-9)
+    differential = (make_doublet(time, 2.3e-9, width=550e-12, negative_width=650e-12)
+                    + make_doublet(time, 12.3e-9, width=640e-12, negative_width=560e-12))
+    waves = {"time": time, "v(outp)": np.clip(differential, 0, None),
+             "v(outn)": np.clip(-differential, 0, None)}
+    table = imbalance.figures(waves, [2e-9, 12e-9])
+    positive = [value for name, value in table if name == "lobe_pos_ps"]
+    negative = [value for name, value in table if name == "lobe_neg_ps"]
+    assert positive == pytest.approx([550, 640], abs=2)
+    assert negative == pytest.approx([650, 560], abs=2)

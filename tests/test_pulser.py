@@ -131,3 +131,50 @@ def test_logic_target_from_rtl(tmp_path):
         pulser.logic_target(source)
     with pytest.raises(WaveformError):
         pulser.logic_target(tmp_path / "missing.sv")
+
+
+def test_aborted_search_is_passed_over(tmp_path):
+    # a RING_EN pulse cut short by PD, well before the whole search, with no READY after it
+    waves, fires = _bench_waves()
+    time = waves["time"]
+    waves["v(ring_en)"][(time >= 0.2e-6) & (time < 0.35e-6)] = 1.2
+    schedule = {"fire": fires, "vdd": [1.2]}
+    table = dict(pulser.figures(waves, schedule, 310))
+    assert table["trim_error_steps"] == pytest.approx(5 / 6, abs=0.05)
+    assert table["final_code"] == 15
+
+
+def test_no_completed_search_reads_degenerate():
+    waves, fires = _bench_waves()
+    waves["v(ready)"][:] = 0.0
+    values = pulser.figures(waves, {"fire": fires, "vdd": [1.2]}, 310)
+    assert ("trim_error_steps", trim.DEGENERATE) in values
+    assert "final_code" not in dict(values)
+
+
+def test_pulse_during_search_costs_a_doublet():
+    waves, fires = _bench_waves()
+    time = waves["time"]
+    stray = make_doublet(time, 3e-6)
+    waves["v(outp)"] = waves["v(outp)"] + np.clip(stray, 0, None)
+    waves["v(outn)"] = waves["v(outn)"] + np.clip(-stray, 0, None)
+    table = dict(pulser.figures(waves, {"fire": fires, "vdd": [1.2]}, 310))
+    assert table["doublets"] == 2
+
+
+def test_plot_writes_a_png(tmp_path):
+    waves, fires = _bench_waves()
+    pulser.plot(waves, {"fire": fires, "vdd": [1.2]}, tmp_path / "doublet.png")
+    assert (tmp_path / "doublet.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_ready_after_a_long_settling_time():
+    # twelve settling cycles put READY 650 ns after RING_EN falls; 1.5 us is no longer this search
+    waves, fires = _bench_waves()
+    time = waves["time"]
+    first_ready = time[np.argmax(waves["v(ready)"] > 0.6)]
+    for delay, expected in ((550e-9, 15), (1.5e-6, None)):
+        shifted = dict(waves)
+        shifted["v(ready)"] = np.where(time >= first_ready + delay, 1.2, 0.0)
+        table = dict(pulser.figures(shifted, {"fire": fires, "vdd": [1.2]}, 310))
+        assert table.get("final_code") == expected

@@ -68,15 +68,19 @@ in 400 ns at slow_cold and 261.0 at slow_hot, against a target of 301, so the se
 
 | Command | What it does |
 |---|---|
-| `make pulser` | main job: the whole pulser bench at the typical corner (search, power-down, wake, three triggers), printing its figures and writing `build/sim/pulser/typ/doublet.png` |
-| `make test` | the tests of the measurement code (pytest) |
-| `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of the specification |
-| `make blocks` | the block benches in `benches/blocks` at one corner (`CORNER=typ`) |
+| `make pulser` | main job: the pulser bench at one corner (`CORNER=typ` by default) through `signoff sim`, printing its figures and plotting the doublet to `build/sim/pulser/typ/doublet.png` |
+| `make check` | `make deps`, then `make rtl` and `make test` |
+| `make deps` | installs numpy, scipy, pytest and matplotlib with pip into the interpreter that `PYTHON` names (default `python3`) |
+| `make test` | the tests of the measurement code (pytest); it installs nothing |
+| `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`) |
+| `make crossed` | every block bench at fast_low, slow_high and slow_cold, with the figures in `build/crossed/crossed-DATE.txt` |
+| `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of its rows |
 
-`make pulser CORNER=slow_cold` runs the main job at another corner of the locked table. The
-pulser bench takes well over an hour at one corner on one core (75 to 112 minutes in run A below),
-because its two searches run about 5,000 ring periods with the logic cosimulated. `make test`
-takes seconds.
+`make pulser CORNER=fast_hot` runs the main job at another corner. The run folder, with the deck,
+its log, the waveform `pulser.raw` and the schedule, is `build/sim/pulser/CORNER/spec/pulser/CORNER`.
+The pulser bench holds one whole search after an aborted one, and takes about 42 CPU minutes at typ
+on one core, because a search runs about 2,600 ring periods at trtol 1 with the logic cosimulated.
+`make check` takes under a minute once the packages are installed.
 
 ## Sign-off
 
@@ -91,8 +95,9 @@ run` on each configuration, and prints the pending list.
 ## Requirements
 
 ngspice 45 with the Icarus bridge (`ivlng`), Icarus Verilog, the ihp-sg13g2 PDK under `$PDK_ROOT`,
-Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`. `.ci/run` installs the Python
-packages.
+Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`. `make deps` installs the Python
+packages without a user folder or pip cache, so it works with an empty HOME, and `make test` then
+runs without network access.
 
 ## Layout of the repository
 
