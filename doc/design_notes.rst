@@ -164,6 +164,77 @@ Virtual rail droop
 Pulser
 ------
 
+Time-step settings
+   Plain decks ran at ngspice's default trtol of 7, which misread a lobe by 50 ps at fast_hot.
+   The pulser at a fixed code 16 (ring for 100 ns, then one trigger, no logic) was run with a
+   range of settings against a reference of reltol 1e-5, trtol 1 and a 10 ps maximum step. The
+   reference gives a ring period of 1228.1 ps and lobes of 536.9 and 538.2 ps at typ, and 975.0,
+   454.3 and 456.1 ps at fast_hot. The lobe error below is the worse lobe. CPU times come from a
+   shared machine and varied by about 10 % between repeats.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - CPU s, typ / fast_hot
+        - Lobe error ps, typ / fast_hot
+        - Ring error %, typ / fast_hot
+      * - reltol 1e-3, trtol 1, 5 ns
+        - 66 to 75 / 84 to 86
+        - 0.9 / 1.5
+        - 0.034 / 0.063
+      * - reltol 1e-3, trtol 2, 5 ns
+        - 54 / 78
+        - 2.1 / 3.9
+        - 0.12 / 0.41
+      * - reltol 1e-3, trtol 3, 5 ns
+        - 49 / 55
+        - 7.9 / 7.1
+        - 0.66 / 0.87
+      * - reltol 1e-3, trtol 7, 5 ns
+        - 25 / 37
+        - 7.7 / 25.0
+        - 1.83 / 2.28
+      * - reltol 1e-4, trtol 1, 5 ns
+        - 155 / not run
+        - 0.2 / not run
+        - 0.017 / not run
+      * - reltol 1e-3, trtol 1, 1 ns
+        - 81 / not run
+        - 0.9 / not run
+        - 0.031 / not run
+      * - reltol 1e-3, trtol 1, 20 ns (chosen)
+        - 72 / 84
+        - 0.6 / 1.5
+        - 0.061 / 0.094
+      * - reltol 1e-3, xtrtol 1, 5 ns, logic cosimulated
+        - 115 / 110
+        - 1.1 / 1.6
+        - 0.091 / 0.008
+
+   trtol 2 misses both bounds at fast_hot, so every deck sets reltol 1e-3 with trtol 1 (xtrtol
+   1 where an XSPICE instance is present) and a 20 ns maximum step, which only matters in idle
+   stretches such as the wake bench's power-down. The cosimulated logic costs 27 to 62 % more
+   CPU at the same settings for 3 to 6 % more time points, so its cost is per point and grows
+   with the whole search.
+
+Search time against the 30-minute aim
+   One whole search runs the ring for about 2,600 periods at trtol 1 with the logic cosimulated.
+   The pulser bench took 42 CPU minutes at typ and the wake bench about 37, with the settings
+   above. No step setting that holds the lobes within 2 ps is cheaper, and the count window of
+   eight 20 MHz cycles is the specification's, so both benches stay above 30 minutes.
+
+Search figure lost behind a longer settling time
+   The measurement looked for READY within 300 ns of the last RING_EN pulse, but with a settling
+   wait of 13 cycles READY comes about 700 ns later, and the trim figure would have gone missing.
+   Fix: a 1 us window, and a record with no completed search prints 99.
+
+Bias not settled in short fixed-code decks
+   300 ns after the supply ramp the bias is still charging, and the ring period reads 1228 ps
+   against 1247 ps at 1.1 us. The logic's 24-cycle wake wait covers this in the pulser, but every
+   fixed-code deck must wait at least 1 us before it measures.
+
+
 Simulation time of the search
    The whole pulser ran at about 1.6 s of CPU a ring period with ``method=gear reltol=1e-4``, so
    a bench with two searches would have taken hours. Each event on the RING input of the
