@@ -61,11 +61,48 @@ Output driver skew
 
 Tuning range against the corners
    The inverter pairs and the input select add about 290 ps to each half ring period at typical
-   that does not scale with the bias, and it grows to about 430 ps at slow_cold. The starved part
-   also runs 1.4 times slower at slow_cold than at typical. At code 31 the ring then counts only
-   about 264 periods at slow_cold against a target of 301, so the search runs out of range at
-   both slow corners. Open: less fixed delay in the line and more headroom for the starving
-   devices at 1.08 V and -40 C.
+   that does not scale with the bias, and it grows to about 430 ps at slow_cold. At code 31 the
+   ring then counts only about 255 to 261 periods at the slow corners against a target of 301,
+   so the search runs out of range there. Open (``signoff/pending``).
+
+Lobe against ring
+   The ring's half period holds the select of delay_line1 and the lobe does not, so trimmed to
+   the same count the lobes were 574 to 576 ps at typ and 643 to 646 ps at fast_hot. A redesign
+   ended each lobe on its line output taken through a replica of the ring's feedback select, so
+   that a lobe spans select and line exactly as one half period does, with a pair of inverters
+   ahead of line 2 to keep the gap between the lobes positive (35 to 131 ps at the output). The
+   lobe then sat 68 ps above the half period at typ and fast_hot alike, and within 28 ps over
+   the four locked corners at a common target (387 periods). It did not land, because the fit
+   of each corner's half period to a fixed part and a part that scales with the bank current
+   (codes 2 and 29, current ratio 2.10) leaves the fixed part at 198 ps (fast_hot), 284 ps
+   (typ), 461 ps (slow_cold) and 510 ps (slow_hot) against a target half period of 516 ps. The
+   slowest half period at code 29 (about 690 ps, slow_cold) is longer than the fastest at code 2
+   (562 ps, fast_hot), so no bank of this kind covers both. With the lobe tracking the ring, the
+   slow corners then end at code 31 with lobes near 755 ps, while the present design keeps them
+   at 606 to 616 ps there. The starved part itself scales well (1.15 times typ at slow_cold);
+   the fixed delay must roughly halve at the slow corners. Open.
+
+Ring faster than a lone pulse
+   While the ring runs, VBN sits 4.6 mV higher and VBP 3.2 mV lower than before a trigger
+   (fast_hot, code 2), so a lone pulse runs its line 31 ps slower than a ring half period there,
+   against 10 ps at typ code 16. This exceeds the 6 ps of the budget's bias-shift row. Open.
+
+Three-input NAND lobe ran long
+   With the lobe formed as a three-input NAND of the leading tap, the trailing replica and
+   TX_EN, a 1.2 um trailing pull-up made the lobe 60 ps long, and P and N overlapped by 60 ps,
+   because the trailing NMOS turns off late while the stack holds the node. A 3.8 um pull-up and
+   a 3.6 um stack brought the width error to -8 to +5 ps over the six corners.
+
+Small first-stage switches
+   Shrinking the first starved stage's switches to 1u/2u to unload the select made the stage
+   wait on the select's edge (1.4 times typ at slow_cold). They stay at 2u/4u.
+
+Wide NMOS starvers for matching
+   16u/0.5u NMOS starvers doubled the drain charge shared onto the starved node, and the count
+   range fell to 1.33 at typ. 8u/1u starvers, with the reference at 0.3u/1u, keep the drain area
+   and double the gate area. In the redesign they gave a 3-sigma lobe difference of 20.6 ps over
+   30 samples at typ and code 22, but 29.5 ps at code 2 (742 ps lobes), so the mismatch must be
+   judged at the operating code.
 
 Trigger buffer
 --------------
