@@ -10,7 +10,7 @@ RUN := build/sim
 # matplotlib needs a writable configuration folder, and HOME may be empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all deps rtl test check pulser blocks crossed signoff clean
+.PHONY: all deps rtl test check pulser blocks crossed drift signoff clean
 
 all: rtl
 
@@ -52,6 +52,17 @@ crossed:
 	    --out $(RUN)/crossed/$$block >> $$result 2>&1 || status=1; \
 	done; \
 	echo "written $$result"; exit $$status
+
+# lobes at code 16 with VDD stepped by 5 % inside the supply range, at each locked corner
+drift:
+	mkdir -p build/drift
+	rm -f build/drift/drift.txt
+	for step in typ:1.14,1.2,1.26 slow_cold:1.08,1.134 slow_hot:1.08,1.134 fast_hot:1.254,1.32; do \
+	  corner=$${step%%:*}; \
+	  signoff sim $(BLOCK_CONFIG) lobes --corner $$corner --at vdd=$${step#*:} -j 1 \
+	    --out $(RUN)/drift/$$corner >> build/drift/drift.txt || exit 1; \
+	done
+	grep '^lobes' build/drift/drift.txt
 
 signoff: rtl
 	signoff run $(CONFIG)

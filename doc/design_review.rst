@@ -64,14 +64,14 @@ built yet names the entry of ``signoff/pending`` that holds it.
      - serious
      - An arm latch at the core's input, transparent only while TRIG is low, and READY and the
        arm dropped at PD.
-     - pulser bench (TRIG held high across the wake, a trigger during the search), where any
-       stray or malformed lobe group lowers ``pulser.doublets``
+     - pulser bench (a trigger during the search) and wake bench (TRIG held high across the
+       wake), where any stray or malformed lobe group lowers the doublets figure
    * - R8
      - With VBN at VSS and VBP at VDD during power-down, starved nodes drift to mid-rail within
        tens of microseconds.
      - serious
      - At power-down VBN goes to VDD and VBP to VSS, so every stage is a plain inverter.
-     - pulser bench (100 us power-down before the third trigger)
+     - wake bench (100 us power-down before its search and trigger, at fast_hot)
    * - R9
      - The logic's leakage was under-budgeted and not in the power-down figure.
      - serious
@@ -168,3 +168,155 @@ same cases as the review.
      - PD high holds the gate's output low, so nothing behind the pin toggles. PD falling opens the
        clock while the reset synchroniser is still held, so the first edges are clean.
      - powerdown bench (kit AND and clock-gate cells with the clock running)
+
+Review after the first landing
+------------------------------
+
+Release 0.1 was read again as a whole: cells, decks, logic, measurements, documents and the
+waveforms of a clean-clone CI run. Each row gives the failing case, the fix in the present design
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The pulser deck took 75 to 112 minutes a corner and stopped at its limit at fast_hot, so
+       CI could not hold it, let alone an extracted core.
+     - serious
+     - One search a deck: pulser (an aborted and a whole search) and wake (a whole search after a
+       100 us power-down), with reltol 1e-3, trtol or xtrtol 1 and a 20 ns maximum step, chosen
+       against a tight reference. The power bench runs at the code of typical's search, with no
+       cosimulation. The pulser still takes about 42 CPU minutes at typ, because no cheaper step
+       setting holds the lobes within 2 ps.
+     - time-step study in the design notes, CI's recorded bench times
+   * - L2
+     - At code 31 the ring counted 254.5 (slow_cold) and 261.0 (slow_hot) periods against a
+       target of 301, so the search ran out of range at both slow corners.
+     - serious
+     - Not fixed. A redesign with a replica select in the lobe path showed that the fixed delay
+       (461 ps at slow_cold, 510 ps at slow_hot, against a 516 ps half period) must roughly halve
+       at the slow corners.
+     - pending (``lompulse:spec:trim_search``), design notes "Lobe against ring"
+   * - L3
+     - Kit flops leak about 21 nA each at fast_hot, so an always-on trim_ctrl would add about
+       1 uA to the power-down current.
+     - serious
+     - Every H-bridge predriver device that is off at power-down sits on a virtual rail that PD
+       cuts, and the output NMOS share a footer, so the bridge draws 81.8 nA at fast_hot. The
+       switched logic behind logic_power's header follows with the synthesized netlist.
+     - powerdown bench at fast_hot, ``benches/blocks/hbridge.sp``; pending (``logic_power``,
+       ``logic_leakage``)
+   * - L4
+     - The line-to-line mismatch term (50 ps at 3 sigma) and two estimated terms left the lobe
+       budget at 460 to 733 ps.
+     - serious
+     - The imbalance bench runs at trtol 1 and prints both lobe widths of every sample. The lobe
+       budget keeps its open terms in the error budget.
+     - imbalance bench (30 samples at typ), ``doc/error_budget.rst``
+   * - L5
+     - The bias did not settle within two clock cycles after large code steps (code 8 counted
+       289.4 after code 16 but 284.5 after code 7).
+     - minor
+     - A settling bench steps CODE through kit buffers and times the starving current into 0.1 of
+       one code step. The slowest 16 to 8 step takes 11.1 cycles (slow_hot), so the settling wait
+       is 13 cycles.
+     - ``benches/blocks/settle.sp`` at the locked and crossed corners, pulser and wake benches
+   * - L6
+     - The trigger buffer had four inverters where the specification names two stages.
+     - minor
+     - Two inverter stages. With the arm latch and select as load, the line delay for a 2 ns
+       trigger edge differs from that for a 0.1 ns edge by -0.35 ps (typ) and -0.59 ps
+       (slow_cold).
+     - ``benches/blocks/trig_buf.sp``, the 0.1 and 2 ns triggers of the pulser bench
+   * - L7
+     - PD, RST_N and CLK came from ideal sources.
+     - minor
+     - Every bench input is fed through 50 ohm with real edges.
+     - the decks in ``benches``
+   * - L8
+     - A runner of the project's own rebuilt the corner headers.
+     - minor
+     - Decks run through ``signoff sim``; the runner is gone.
+     - ``make pulser``, ``make blocks``, ``make crossed``
+   * - L9
+     - The cosimulation block was written out in two decks.
+     - minor
+     - One subcircuit in ``benches/fixtures.inc``.
+     - pulser and wake decks
+   * - L10
+     - The main job took over an hour, and the tests needed packages that only CI installed.
+     - minor
+     - ``make pulser`` runs the pulser deck alone at one corner through ``signoff sim`` and plots the
+       doublet, and ``make check`` installs the Python packages before the tests. The deck still
+       takes about 42 CPU minutes.
+     - both commands on a fresh clone with an empty HOME (``.ci/run``)
+   * - L11
+     - The power figure held a typed-in logic share.
+     - minor
+     - Not yet. The power figure still adds the logic's computed share of 0.33 uW to the transistor
+       figure.
+     - pending (``logic_power``)
+   * - L12
+     - The output common mode moves by about 0.45 V with every lobe, and no limit covers it.
+     - minor
+     - No change to the circuit. The datasheet is to give the common-mode waveform.
+     - pending (``datasheet``)
+   * - L13
+     - Trimmed to the same ring count, the lobes were 574 to 576 ps at typ and 643 to 646 ps at
+       fast_hot, because the ring's loop held the input select and the lobe did not.
+     - serious
+     - Not fixed in the present design. The replica-select redesign tracked the ring (lobe 68 ps
+       above the half period at typ and fast_hot) but cannot land before the range closes,
+       because its slow corners would end at code 31 with lobes near 755 ps.
+     - design notes "Lobe against ring"; pulser bench at every corner
+   * - L14
+     - Plain decks ran at ngspice's default trtol of 7, which misread a lobe by 50 ps at
+       fast_hot.
+     - serious
+     - Every deck sets reltol 1e-3, trtol 1 (xtrtol 1 with XSPICE) and a 20 ns maximum step, within
+       1.5 ps and 0.1 % of a reltol 1e-5 reference at typ and fast_hot. trtol 2 misread a lobe by
+       3.9 ps at fast_hot.
+     - time-step study in the design notes, imbalance bench
+   * - P1
+     - The budget summed to 201 ps against a 200 ps window and had no supply-drift term.
+     - serious
+     - The error budget measures the supply-drift term with VDD stepped by 5 % at a fixed code at
+       every corner. The ring-to-lobe term stays open with L13.
+     - ``doc/error_budget.rst``
+   * - P2
+     - WAKE_CYCLES + SETTLE_CYCLES - 1 in a 5-bit timer wraps from a settling time of 9 cycles.
+     - serious
+     - One 6-bit timer serves the wake wait, the settling wait and the count window, and two
+       generate-time checks stop elaboration when a loaded value does not fit.
+     - ``tests/test_trim_ctrl.py`` (search length for settling waits of 2, 12 and 40 cycles,
+       and values of 0 and 41 refused), trim_error_steps in the pulser and wake benches
+   * - P3
+     - The split wake deck still held two searches.
+     - serious
+     - The PD pulse falls inside the first count window of the pulser deck, and the wake deck
+       starts in power-down with TRIG high, so each deck holds one whole search.
+     - CI's recorded bench times
+   * - P4
+     - The powerdown deck cannot fire a pulse through logic_power once the switched logic is
+       transistors.
+     - minor
+     - The powerdown deck keeps a fixed code and one pulse until the switched logic is in it.
+     - pending (``logic_leakage``)
+   * - P5
+     - The output pair's sleep device alone cannot bring the analog blocks under 500 nA.
+     - minor
+     - The H-bridge draws 81.8 nA at fast_hot in power-down with its predrivers cut.
+     - ``benches/blocks/hbridge.sp``, powerdown bench
+   * - X1
+     - Corners that the locked table does not hold: fast devices at low supply and hot, slow
+       devices at high supply and cold, passives at the opposite extreme.
+     - minor
+     - ``make crossed`` runs every block bench at the two crossed corners (fast_low, slow_high) and
+       at slow_cold, and ``doc/crossed_corners.rst`` records the run.
+     - ``doc/crossed_corners.rst``
