@@ -69,3 +69,20 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# drawn core: the GDS, and the cells without their estimated wire loads for the layout compare
+LAYOUT_CELLS := $(wildcard cells/*.sp)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+
+layout: build/layout/core.gds $(patsubst cells/%,build/layout/cells/%,$(LAYOUT_CELLS))
+
+build/layout/core.gds: layout/core.py $(LAYOUT_CELLS)
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py $@
+
+build/layout/cells/%.sp: cells/%.sp
+	mkdir -p $(dir $@)
+	grep -v '^cw_' $< > $@

@@ -294,3 +294,49 @@ Clock running through power-down
    With the 20 MHz clock left running, the clock gate's own clock nodes drew about 400 nA at
    fast_hot in power-down, because the kit clock-gate cell toggles inside even when closed.
    Fix: CLK meets an AND gate with PD before the clock gate, so nothing behind the pin toggles.
+
+Layout
+------
+
+Figures in this section are from the extracted core (``signoff/core.toml``, capacitance only).
+
+Spread-out first draw
+   The first draw gave every net its own channel track and placed each stage's devices far
+   apart, so the starved nodes carried 26 to 33 fF and the lobes came out 958 and 1059 ps. Fix:
+   rail-side sources strapped straight to the tie strips, each stage's devices grouped, and the
+   same tracks for the same net of every stage.
+
+Bias line beside a tap
+   VBN next to tap1 took a kick from every tap1 edge while line 1 ran, and the lobes differed by
+   20 ps. Fix: VBN runs next to VSS.
+
+Matching nets side by side
+   The starved nodes of the two lines on adjacent tracks coupled 7.4 fF into each other. Fix:
+   they never share a track boundary.
+
+Track order against line balance
+   A stub running beside another terminal's stub of the same device loads it more the longer
+   they run together, so the line whose tracks sat lower got 0.4 fF more on every starved and
+   threshold node and ran 11 ps slower. Fix: the track order alternates line 1, line 2, line 1.
+   The extracted lines then agree within 0.9 ps at typ, 1.8 ps at slow_cold and 0.8 ps at
+   fast_hot.
+
+Half shield
+   The shield covered only the stages, so tap2 had a quiet neighbour over more of its length and
+   carried 6 fF more than tap1. Fix: the shield runs over the glitch generator as well.
+
+Trigger before the bridge rails refill
+   A trigger 5 ns after PD fell came before the H-bridge's cut rails had refilled, and gave
+   0.36 V lobes at the slow corners. Fix: the core bench fires at 30 ns.
+
+Narrow devices
+   At w = 0.2 um the kit draws a dogbone whose Metal1 strips are shorter than the active area,
+   which broke M1.d and M1.b. Fix: the script takes the strips' real extents.
+
+Wiring against the estimates
+   The extracted wiring is several times the estimated wire loads of the cells: 52 fF against 5 fF
+   on each tap, 53 fF against 4 fF on B and C, 63 fF against 5 fF on P and N, 36 fF against
+   3 fF on VBN and VBP. At a fixed bias at typ the line delay grows from 454 to 658 ps and the
+   select gap between the lobes from 142 to 366 ps. This adds fixed delay, which already keeps
+   the slow corners out of the trim range. Open (``signoff/pending``, ``core_extracted``).
+
