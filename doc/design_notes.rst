@@ -82,6 +82,29 @@ Lobe against ring
    at 606 to 616 ps there. The starved part itself scales well (1.15 times typ at slow_cold);
    the fixed delay must roughly halve at the slow corners. Open.
 
+Tuning range, starved select
+   A half ring period has a part that follows the bias, the two starved ramps, and a fixed part
+   made of the plain gates and of the time each threshold inverter needs to move its load once
+   the ramp has passed its trip point. The starved part is almost the same at slow_hot and
+   fast_hot, because both corners have the same supply over reference current (1.08 V at 4.5 uA
+   and 1.32 V at 5.5 uA). The fixed part is 2.6 times larger at slow_hot (510 against 198 ps),
+   because at 1.08 V the ss devices of a plain inverter have little overdrive at its trip point.
+   A common ring target needs the half period at code 29 at the slow corners to be no longer
+   than at code 2 at fast_hot. With a current range of 2.1 and a 517 ps target this allows about
+   170 ps between the fixed parts of slow_hot and fast_hot, and slow_cold allows less. A third
+   attempt ran the select on the starvers, so that it became the first starved stage, and drove
+   the line output from the second threshold inverter, which takes two gates out of the half
+   period. With larger threshold inverters the difference came to about 240 ps. With fast_hot
+   near the target at code 2 (393 periods), slow_cold and slow_hot then counted 314 and 324
+   periods at code 29 against 387. The starved select also broke symmetry (rise and fall up to
+   5 % apart at fast_hot and fast_low, because its stack nodes share charge with the starved
+   node differently on the two sides), and the lobe stopped tracking the ring (50 ps between
+   code 2 and code 29, because the lobe starts through the select's trigger transistors and the
+   ring runs through its feedback transistors). Threshold inverters as the only node capacitance
+   made rise and fall differ by 8 %, because of their 2:1 gate areas. The range cannot be closed
+   with plain gates in the half period at 1.08 V. It needs a bias current that rises at the slow
+   corners, or a trim target that is not common to all corners. Open.
+
 Ring faster than a lone pulse
    While the ring runs, VBN sits 4.6 mV higher and VBP 3.2 mV lower than before a trigger
    (fast_hot, code 2), so a lone pulse runs its line 31 ps slower than a ring half period there,
