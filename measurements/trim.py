@@ -9,8 +9,9 @@ WINDOW_S = 400e-9
 WINDOW_EDGES = 8
 # a search counts five trials, the final code and the code above it
 COUNTS = 7
-# RING_EN pulses closer than this belong to one search
-SEARCH_GAP_S = 200e-9
+# RING_EN pulses closer than this belong to one search: the windows of a search are about 0.7 us
+# apart with 13 settling cycles, and a new search first waits at least 37 cycles (1.85 us)
+SEARCH_GAP_S = 1.3e-6
 DEGENERATE = 99.0
 
 

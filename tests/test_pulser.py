@@ -55,17 +55,18 @@ def test_good_schedule():
 
 def _bench_waves():
     # three doublets, and one search whose RING_EN pulses once for each of its seven counts,
-    # with known ring periods in the final and verify windows
+    # 23 cycles apart as with 13 settling cycles, with known ring periods in the final and
+    # verify windows
     step = 5e-12
     clock_period = 50e-9
-    time = np.arange(0, 7.2e-6, step)
+    time = np.arange(0, 10.2e-6, step)
     clock = np.where((time / clock_period) % 1.0 < 0.5, 0.0, 1.2)
-    clock_edges = np.arange(clock_period / 2, 7.2e-6, clock_period)
+    clock_edges = np.arange(clock_period / 2, 10.2e-6, clock_period)
     ring = np.zeros_like(time)
     ring_enable = np.zeros_like(time)
     code = np.full_like(time, 15.0)
     for index in range(7):
-        edge = 30 + 12 * index
+        edge = 40 + 23 * index
         rise = clock_edges[edge] + 1e-9
         start, stop, fall = clock_edges[edge], clock_edges[edge + 8], clock_edges[edge + 9] + 1e-9
         ring_enable[(time >= rise) & (time < fall)] = 1.2
@@ -75,7 +76,7 @@ def _bench_waves():
         if index == 6:
             code[(time >= rise - clock_period) & (time < fall + clock_period)] = 16
     ready = np.where(time >= fall + 2 * clock_period, 1.2, 0.0)
-    fires = [6.9e-6, 7.0e-6, 7.1e-6]
+    fires = [9.9e-6, 10.0e-6, 10.1e-6]
     differential = sum(make_doublet(time, fire + 0.3e-9) for fire in fires)
     return {"time": time, "v(outp)": np.clip(differential, 0, None),
             "v(outn)": np.clip(-differential, 0, None), "v(ring)": ring, "v(clk)": clock,

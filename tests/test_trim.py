@@ -105,3 +105,15 @@ def test_pulses_grouped_by_search():
     falls = rises + 0.55e-6
     groups = trim.group_pulses(rises, falls)
     assert [len(group) for group in groups] == [3, 2]
+
+
+def test_aborted_search_apart_from_the_next():
+    # pulses 1.15 us apart as with 13 settling cycles, after one window aborted by PD
+    aborted = np.array([3.01e-6])
+    search = 5.21e-6 + 1.15e-6 * np.arange(7)
+    rises = np.concatenate([aborted, search])
+    falls = np.concatenate([aborted + 0.09e-6, search + 0.45e-6])
+    groups = trim.group_pulses(rises, falls)
+    assert [len(group) for group in groups] == [1, 7]
+    assert groups[1][0][0] == search[0]
+
