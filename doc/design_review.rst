@@ -318,5 +318,7 @@ and the test or run that covers it.
        devices at high supply and cold, passives at the opposite extreme.
      - minor
      - ``make crossed`` runs every block bench at the two crossed corners (fast_low, slow_high) and
-       at slow_cold, and ``doc/crossed_corners.rst`` records the run.
-     - ``doc/crossed_corners.rst``
+       at slow_cold, and ``doc/crossed_corners.rst`` records the run. The line's rise against
+       fall at slow_high (2.33 %) and the trim range at slow_cold fail there and are listed.
+     - ``doc/crossed_corners.rst``; pending (``crossed_line_symmetry``,
+       ``lompulse:spec:trim_search``)

@@ -6,8 +6,8 @@ The search keeps the largest code whose ring count is at or below the target, so
 above the target width, and the target count (301 periods in 400 ns) was set from typical runs so
 that the lobe is 585 ps. Systematic terms add linearly and only the line-to-line mismatch is
 random. Every figure below comes from schematic runs with estimated wire loads, and each names
-its run. Run C is the clean-clone ``.ci/run`` of the commit "Plant the always-on reference
-switch as a fault of the powerdown row" (2026-12-20).
+its run. Run C is the clean-clone ``.ci/run`` of the commit "Group the RING_EN pulses of one
+search across the longer settling wait" (2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +26,9 @@ switch as a fault of the powerdown row" (2026-12-20).
      - +/- 2 ps
      - One count in about 301 (0.33 %).
    * - ring against lobe offset over corners
-     - -11 to +61 ps, over its +/- 25 ps bound
-     - Trimmed to the same count, the lobes are RING_TYP ps at typ and RING_FH ps at fast_hot in
-       run C. The ring's loop holds the select of delay_line1 and the lobe does not, and the
+     - -12 to +55 ps, over its +/- 25 ps bound
+     - Trimmed to the same count, the lobes are 573.0 to 577.5 ps at typ (code 11) and 638.1 to
+       639.7 ps at fast_hot (code 1) in run C. The ring's loop holds the select of delay_line1 and the lobe does not, and the
        select's delay changes with the corner (design notes, "Lobe against ring"). The slow
        corners end at code 31 and so do not measure the offset. Open.
    * - bias shift between ring and pulse
@@ -37,14 +37,17 @@ switch as a fault of the powerdown row" (2026-12-20).
        from ``benches/blocks/delay_line.sp`` (release 0.1). Only the starved part of the lobe
        follows them.
    * - trigger edge rate, 0.1 to 2 ns
-     - +/- 1 ps
+     - +/- 3 ps
      - The line delay for a 2 ns trigger edge differs from that for a 0.1 ns edge by -0.35 ps at
        typ and -0.59 ps at slow_cold with the two-stage trigger buffer
-       (``benches/blocks/trig_buf.sp``). The pulser bench's 0.1 and 2 ns triggers agree within
-       EDGE_PS ps in run C.
+       (``benches/blocks/trig_buf.sp``). In run C the lobes of the 2 ns trigger lie within
+       0.1 ps of the first 0.1 ns trigger's at typ and fast_hot, 0.7 ps at slow_hot and 2.7 ps
+       at slow_cold, where the two 0.1 ns triggers themselves differ by 0.6 ps.
    * - supply drift of 5 % within an awake period
      - -36 to +17 ps, over its +/- 20 ps bound at the slow corners
-     - Lobes at code 16 with VDD stepped by 5 % inside the supply range (``make drift``):
+     - Lobes at code 16 with VDD stepped by 5 % inside the supply range, from the imbalance
+       deck without mismatch run through ``signoff sim`` at each VDD on 2026-12-20 (the runs
+       that ``make drift`` repeats):
        typ 548.2, 531.1 and 519.5 ps at 1.14, 1.2 and 1.26 V; slow_cold 686.2 and 654.3 ps and
        slow_hot 661.8 and 625.7 ps at 1.08 and 1.134 V; fast_hot 453.6 and 452.6 ps at 1.254 and
        1.32 V (positive lobe). The worst slope is 7.2 ps per percent (slow_hot), so the wake rule
@@ -64,7 +67,8 @@ systematic difference between the P and N paths of the glitch generator and the 
 0.1 read this term as +15 ps mean and 50 ps at 3 sigma at trtol 7, which was mostly numerical.
 
 The budget does not close. The lobes of run C lie within the specification's 500 to 700 ps at
-every corner (LOBES_SUMMARY), but the ring-to-lobe offset and the supply drift at the slow corners
+every corner (573 to 578 ps at typ, 587 to 601 ps at slow_cold, 581 to 595 ps at slow_hot and
+638 to 640 ps at fast_hot), but the ring-to-lobe offset and the supply drift at the slow corners
 exceed their bounds, and both slow corners end the search at code 31. A ring that replicates the
 lobe's path removes the offset, and cutting the line's fixed delay brings the slow corners into
 range. Both are open (``signoff/pending``).
