@@ -36,23 +36,24 @@ def test_missing_doublet_fails():
         imbalance.figures(waves, [2e-9, 12e-9, 16e-9])
 
 
-def test_width_difference_sign():
+def _two_doublets(first, second):
+    # (positive, negative) half-peak widths of a doublet at 2.3 ns and one at 12.3 ns
     time = record(20e-9)
-    differential = (make_doublet(time, 2.3e-9, width=600e-12, negative_width=650e-12)
-                    + make_doublet(time, 12.3e-9, width=650e-12, negative_width=600e-12))
-    waves = {"time": time, "v(outp)": np.clip(differential, 0, None),
-             "v(outn)": np.clip(-differential, 0, None)}
+    differential = (make_doublet(time, 2.3e-9, width=first[0], negative_width=first[1])
+                    + make_doublet(time, 12.3e-9, width=second[0], negative_width=second[1]))
+    return {"time": time, "v(outp)": np.clip(differential, 0, None),
+            "v(outn)": np.clip(-differential, 0, None)}
+
+
+def test_width_difference_sign():
+    waves = _two_doublets((600e-12, 650e-12), (650e-12, 600e-12))
     table = imbalance.figures(waves, [2e-9, 12e-9])
     assert table[4][1] == pytest.approx(50, abs=2)
     assert table[8][1] == pytest.approx(-50, abs=2)
 
 
 def test_lobe_widths_of_every_sample():
-    time = record(20e-9)
-    differential = (make_doublet(time, 2.3e-9, width=550e-12, negative_width=650e-12)
-                    + make_doublet(time, 12.3e-9, width=640e-12, negative_width=560e-12))
-    waves = {"time": time, "v(outp)": np.clip(differential, 0, None),
-             "v(outn)": np.clip(-differential, 0, None)}
+    waves = _two_doublets((550e-12, 650e-12), (640e-12, 560e-12))
     table = imbalance.figures(waves, [2e-9, 12e-9])
     positive = [value for name, value in table if name == "lobe_pos_ps"]
     negative = [value for name, value in table if name == "lobe_neg_ps"]

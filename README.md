@@ -28,41 +28,50 @@ TRIG -->[trig_buf]---|------- A_IN ----->|->|  SEL  FB    |   |  ARM=TX_EN  |   
 
 ## Results
 
-Release 0.1 is the whole pulser at transistor level (schematic with estimated wire loads) at the
-typical corner, with the trim logic cosimulated in ngspice through d_cosim. The figures below
-come from the runs named beside them; rows of the specification that are not met, and parts that
-are not built, stand in `signoff/pending`.
+The whole pulser runs at transistor level in ngspice, with the trim logic cosimulated through
+d_cosim, at the four locked corners. The core is drawn and passes DRC and LVS, but the locked rows
+below still simulate its schematic with estimated wire loads, not the extracted layout, and no
+figure comes from the model, which is not built yet. Rows that are not met, and parts that are not
+built, stand in `signoff/pending`.
 
-| Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | Run |
-|---|---|---|---|---|---|---|---|
-| main_typ, main_corners | pulser.doublets | 3 | 3 | 3 | 3 | not run (C) | A |
-| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 574 to 575 | 615 to 616 | 606 to 608 | not run (C) | A |
-| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 576 | 612 to 614 | 607 | not run (C) | A |
-| output_swing | pulser.vpp_mv | at least 400 mV | 1005 | 698 | 646 | not run (C) | A |
-| band_energy | pulser.band_energy_pct | at least 50 % | 85.5 | 93.0 | 92.5 | not run (C) | A |
-| trim_search | pulser.trim_error_steps | at most 1 | 0.83, 0.84 | 99 (not met) | 99 (not met) | not run (C) | A |
-| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 5.47 worst | | | | A |
-| average_power | power.avg_power_uw | at most 60 uW | 23.6 | | | | A |
-| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 828.8 | A |
-| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 85.5 | 93.0 | 92.5 | not run (C) | A |
-| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 18.5 | 828.8 (not met) | A |
+| Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| main_typ, main_corners | pulser.doublets | 3 | 3 | 3 | 3 | 3 |
+| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 577.5 | 597.8 to 600.5 | 594.3 to 595.3 | 639.0 to 639.7 |
+| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 573.0 | 586.7 to 588.2 | 581.5 to 581.8 | 638.1 to 638.4 |
+| output_swing | pulser.vpp_mv | at least 400 mV | 1018 | 705 | 651 | 1326 |
+| band_energy | pulser.band_energy_pct | at least 50 % | 86.5 | 92.8 | 92.5 | 86.6 |
+| trim_search | pulser.trim_error_steps | at most 1 | 0.37 (code 11) | 99, not met (code 31) | 99, not met (code 31) | 0.58 (code 1) |
+| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 3.24 worst | | | |
+| average_power | power.avg_power_uw | at most 60 uW | 24.0 | | | |
+| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 619.8 |
+| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 86.5 | 92.8 | 92.5 | 86.6 |
+| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 17.0 | 619.8, not met |
+| wake_doublets (own) | wake.doublets | 1 | | | | 1 |
+| wake_trim (own) | wake.trim_error_steps | at most 1 | | | | 0.57 (code 1) |
+| core_lobe_imbalance (own) | core_lobes.area_imbalance_pct | at most 10 % | 0.11 | 0.07 | 0.21 | 0.25 |
 
-Every figure is from the schematic (transistors with estimated wire loads), not from an extracted
-layout, and no figure comes from the model, which is not built yet. Run A is `.ci/run` (with
-`signoff run signoff/lompulse.toml`) in a clean clone of the commit "Stop the bench clock while it
-is not needed, follow the gated ring in the trim figure, set the search target" (2026-12-19). Its pulser figures were read from that run's waveforms with the
-present `measurements/pulser.py`, because the run's own post step still looked for the ring under
-another name. In that run the ring ran from two clock cycles before each count window. The
-present RTL starts it with the window, which moves the trim counts by a fraction of a count, so
-the next CI run replaces the trim figures. (C) The pulser run at fast_hot reached
-the bench's 115-minute limit in run A and was stopped, so it has no figures yet. The doublet at typ
-(run A) is in `doc/doublet_typ.png`, made by `python3 -m measurements.pulser --plot`.
+Every figure in the table is from run C, the `.ci/run` of commit "Group the RING_EN pulses of one
+search across the longer settling wait" in a clean clone (2026-12-20). All are schematic figures
+(transistors with estimated wire loads) except the last row, which simulates the extracted core
+alone at a fixed bias (`signoff/core.toml`). The power figure runs at code 12 with no search and
+adds the logic's computed share of 0.33 uW to 23.67 uW of transistor power. The doublet at typ
+is in `doc/doublet_typ.png` (release 0.1, run of the commit "Stop the bench clock while it is not
+needed", schematic).
 
-The trim search runs out of range at both slow corners: at code 31 the ring counts 254.5 periods
-in 400 ns at slow_cold and 261.0 at slow_hot, against a target of 301, so the search stops at code
-31 and the lobes stay at 606 to 616 ps. The rows that are not met, and the parts not built yet
-(the model, the logic bench and flow, the drawn core and the planted faults), are listed in
-`signoff/pending`.
+The drawn core (243.8 by 51.2 um, 12484 um2, 1057 fF of extracted wiring) is in
+`doc/core_layout.png`, plotted from the built GDS by `layout/plot.py`.
+
+The search runs out of range at both slow corners, where the ring's fixed delay leaves too little
+of the target to the bias, and fast_hot ends at code 1, so the range does not yet keep two codes
+to spare at each end. Trimmed to the same count, the lobes are 573 to 578 ps at typ and 638 to
+640 ps at fast_hot, because the ring's loop holds the select and the lobe does not. Both are
+open, with three recorded design attempts in `doc/design_notes.rst`. The lobe budget is in
+`doc/error_budget.rst`, and the crossed corners are in `doc/crossed_corners.rst`.
+
+### Bench times
+
+BENCH_TIMES
 
 ## Commands
 
@@ -74,6 +83,8 @@ in 400 ns at slow_cold and 261.0 at slow_hot, against a target of 301, so the se
 | `make test` | the tests of the measurement code (pytest); it installs nothing |
 | `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`) |
 | `make crossed` | every block bench at fast_low, slow_high and slow_cold, with the figures in `build/crossed/crossed-DATE.txt` |
+| `make layout` | draws the core from the kit's PCells into `build/layout/core.gds` (with `$PYTHON_EXE`, which has the klayout module), for `signoff/core.toml` |
+| `make drift` | the lobes at code 16 with VDD stepped by 5 % at each locked corner, for the error budget |
 | `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of its rows |
 
 `make pulser CORNER=fast_hot` runs the main job at another corner. The run folder, with the deck,
@@ -108,5 +119,6 @@ runs without network access.
 | `benches` | the ngspice decks of the sign-off benches, and `blocks` for the block benches |
 | `measurements` | figures from the decks' waveforms (lobes, doublets, band energy, trim error) |
 | `tests` | tests of the measurements, with their inputs in `tests/cases` |
-| `doc` | design review, design notes and error budget |
-| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `layout` | the KLayout script that draws the core, its plot script and the core's own deck |
+| `doc` | design review, design notes, error budget, crossed corners and the layout plot |
+| `signoff` | the sign-off configurations (the pulser, and the drawn core), the locked limits and the pending list |
