@@ -14,7 +14,7 @@ from measurements import doublet, trim
 from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
 
 TRIGGER_WINDOW_S = 5e-9
-# READY rises a settling time after the verify count, up to 12 clock cycles
+# READY rises a settling time (13 clock cycles) after the verify count
 READY_AFTER_SEARCH_S = 1e-6
 SCHEDULE_KEYS = ("fire", "vdd")
 TARGET_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "trim_ctrl.sv"
