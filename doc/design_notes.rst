@@ -289,6 +289,14 @@ Search figure lost behind a longer settling time
    wait of 13 cycles READY comes about 700 ns later, and the trim figure would have gone missing.
    Fix: a 1 us window, and a record with no completed search prints 99.
 
+Search split by the settling wait
+   The measurement grouped RING_EN pulses less than 200 ns apart into one search. With a
+   13-cycle settling wait the windows of a search are 700 ns apart, so every window stood alone,
+   no group held seven counts, and the first clean-clone run of the split decks read
+   trim_error_steps as 99 at every corner. Fix: pulses less than 1.3 us apart form one search,
+   which still parts an aborted search from the next one (a new search waits at least 37 cycles
+   first), with a test on that schedule.
+
 Bias not settled in short fixed-code decks
    300 ns after the supply ramp the bias is still charging, and the ring period reads 1228 ps
    against 1247 ps at 1.1 us. The logic's 24-cycle wake wait covers this in the pulser, but every
