@@ -280,8 +280,9 @@ Time-step settings
 
 Search time against the 30-minute aim
    One whole search runs the ring for about 2,600 periods at trtol 1 with the logic cosimulated.
-   The pulser bench took 42 CPU minutes at typ and the wake bench about 37, with the settings
-   above. No step setting that holds the lobes within 2 ps is cheaper, and the count window of
+   The pulser bench took 42 CPU minutes at typ and the wake bench about 37 in their first runs,
+   and 35.4 (typ) to 39.6 minutes (fast_hot) and 39.0 minutes (wake, fast_hot) in the clean-clone
+   CI run of the release, with the settings above. No step setting that holds the lobes within 2 ps is cheaper, and the count window of
    eight 20 MHz cycles is the specification's, so both benches stay above 30 minutes.
 
 Search figure lost behind a longer settling time

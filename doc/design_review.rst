@@ -192,7 +192,7 @@ and the test or run that covers it.
      - One search a deck: pulser (an aborted and a whole search) and wake (a whole search after a
        100 us power-down), with reltol 1e-3, trtol or xtrtol 1 and a 20 ns maximum step, chosen
        against a tight reference. The power bench runs at the code of typical's search, with no
-       cosimulation. The pulser still takes about 42 CPU minutes at typ, because no cheaper step
+       cosimulation. The pulser still takes 35 minutes at typ and 40 at fast_hot, because no cheaper step
        setting holds the lobes within 2 ps.
      - time-step study in the design notes, CI's recorded bench times
    * - L2
@@ -254,7 +254,7 @@ and the test or run that covers it.
      - minor
      - ``make pulser`` runs the pulser deck alone at one corner through ``signoff sim`` and plots the
        doublet, and ``make check`` installs the Python packages before the tests. The deck still
-       takes about 42 CPU minutes.
+       takes about 35 minutes at typ.
      - both commands on a fresh clone with an empty HOME (``.ci/run``)
    * - L11
      - The power figure held a typed-in logic share.

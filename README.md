@@ -71,7 +71,23 @@ open, with three recorded design attempts in `doc/design_notes.rst`. The lobe bu
 
 ### Bench times
 
-BENCH_TIMES
+ngspice's own elapsed time for each run in run C, one core a run on an 8-core machine. The whole
+`.ci/run` took 44 minutes.
+
+| Bench | Corners | Time a run | CPU |
+|---|---|---|---|
+| pulser | typ, slow_cold, slow_hot, fast_hot | 35.4, 25.8, 23.5, 39.6 min | 124 min |
+| wake | fast_hot | 39.0 min | 39 min |
+| imbalance | typ, 30 mismatch samples | 10 s | 5 min |
+| power | typ | 16 s | 0.3 min |
+| powerdown | fast_hot, slow_hot | 105 s, 87 s | 3 min |
+| planted circuit fault (powerdown) | fast_hot | 84 s | 1.4 min |
+| `signoff run signoff/core.toml` (DRC, LVS, extraction, core row, layout fault) | four corners | 2 min in all | about 4 min |
+
+`signoff run signoff/lompulse.toml` thus takes about 173 CPU minutes. The pulser at typ and
+fast_hot and the wake bench stay above 30 minutes a run, because a search runs about 2,600 ring
+periods at trtol 1 with the logic cosimulated, and no looser step setting holds the lobes within
+2 ps (`doc/design_notes.rst`, "Time-step settings").
 
 ## Commands
 
@@ -89,8 +105,9 @@ BENCH_TIMES
 
 `make pulser CORNER=fast_hot` runs the main job at another corner. The run folder, with the deck,
 its log, the waveform `pulser.raw` and the schedule, is `build/sim/pulser/CORNER/spec/pulser/CORNER`.
-The pulser bench holds one whole search after an aborted one, and takes about 42 CPU minutes at typ
-on one core, because a search runs about 2,600 ring periods at trtol 1 with the logic cosimulated.
+The pulser bench holds one whole search after an aborted one, and takes about 35 minutes at typ on
+one core (run C), because a search runs about 2,600 ring periods at trtol 1 with the logic
+cosimulated.
 `make check` takes under a minute once the packages are installed.
 
 ## Sign-off
