@@ -4,9 +4,9 @@ pulser: whole transmitter with one trim search, an aborted search and four trigg
 .include benches/fixtures.inc
 
 * schedule
-* The PD pulse lands in the first count window for a settling time of 8 to 12 cycles. The whole
-* search after it ends about 10 us later with 12 settling cycles, so the armed triggers follow
-* with 1 us of margin. The measurement finds the search from RING_EN and READY.
+* The PD pulse lands in the first count window (3.05 to 3.45 us with 13 settling cycles). The
+* whole search after it raises READY 200 cycles later, at about 13.3 us, so the armed triggers
+* follow with 1.2 us of margin. The measurement finds the search from RING_EN and READY.
 .param t_pd_off=1u t_rst=1.1u t_abort=3.1u t_abort_end=3.3u t_search_trig=8u
 .param t_fire1=14.5u t_fire2=15u t_fire3=15.5u
 .csparam vdd={vdd}

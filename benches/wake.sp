@@ -5,7 +5,7 @@ wake: whole transmitter waking from a long power-down with TRIG held high, its s
 
 * schedule
 * TRIG rises inside the power-down and falls after the search, so READY rises under a held TRIG
-* and neither edge may fire. A search with 12 settling cycles ends about 10 us after the wake.
+* and neither edge may fire. The search raises READY 200 cycles (10 us) after the wake.
 .param t_rst=1u t_held=50u t_wake=100u t_held_end=111u t_fire1=112u
 .csparam vdd={vdd}
 .csparam t_fire1={t_fire1}
