@@ -77,7 +77,12 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout
 
-layout: build/layout/core.gds $(patsubst cells/%,build/layout/cells/%,$(LAYOUT_CELLS))
+layout: build/layout/core_pex.spice
+
+# the extraction that signoff/lompulse.toml simulates: Magic's, with the fingers of each device merged
+build/layout/core_pex.spice: build/layout/core.gds $(patsubst cells/%,build/layout/cells/%,$(LAYOUT_CELLS)) layout/merge.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
 build/layout/core.gds: layout/core.py $(LAYOUT_CELLS)
 	mkdir -p $(dir $@)

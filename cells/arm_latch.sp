@@ -15,12 +15,12 @@ xp4 pm ARM VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ series pair
 xn5 ARM hold_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives select gate
 xp5 ARM hold_n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ drives select gate
 
-* wire loads (estimate)
-cw_TRIG TRIG VSS 1f
-cw_TX_EN TX_EN VSS 1f
-cw_trig_n trig_n VSS 0.5f
-cw_hold_n hold_n VSS 0.5f
-cw_mid mid VSS 0.5f
-cw_pm pm VSS 0.5f
-cw_ARM ARM VSS 2f
+* wire loads, from the extracted core
+cw_TRIG TRIG VSS 2f
+cw_TX_EN TX_EN VSS 2f
+cw_trig_n trig_n VSS 8f
+cw_hold_n hold_n VSS 9f
+cw_mid mid VSS 4f
+cw_pm pm VSS 2f
+cw_ARM ARM VSS 5f
 .ends arm_latch

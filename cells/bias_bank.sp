@@ -37,10 +37,10 @@ xsw0 VBP CODE0 c0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * pmos reference and copy into the nmos reference
 xpswr psr PD VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ holds VDD when open
-xpref VBP VBP psr VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ pmos starver over 26.7
+xpref VBP VBP psr VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ pmos starver over 40
 xpswc psc PD VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ same as reference switch
-xpcopy VBN VBP psc VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ same as pmos reference
-xnref VBN VBN nsr VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ nmos starver over 26.7
+xpcopy VBN VBP psc VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ same as pmos reference
+xnref VBN VBN nsr VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ nmos starver over 40
 xnswr nsr pdb VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ holds VDD when open
 
 * power-down clamps

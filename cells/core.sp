@@ -18,16 +18,4 @@ xdring c dummy_ring VDD VSS ring_buf
 xglitch tap1 b tap2 c TX_EN p n VDD VSS glitch_gen
 xbridge p n PD OUTP OUTN VDD VSS hbridge
 
-* wire loads (estimate)
-cw_arm arm VSS 2f
-cw_b b VSS 4f
-cw_c c VSS 4f
-cw_tap1 tap1 VSS 3f
-cw_tap2 tap2 VSS 3f
-cw_p p VSS 3f
-cw_n n VSS 3f
-cw_dummy_tap dummy_tap VSS 0.5f
-cw_dummy_ring dummy_ring VSS 20f
-cw_OUTP OUTP VSS 10f
-cw_OUTN OUTN VSS 10f
 .ends core

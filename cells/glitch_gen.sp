@@ -40,22 +40,22 @@ xp5n neg_lobe_n neg_lobe VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ light load o
 xn6n N neg_lobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives predriver
 xp6n N neg_lobe_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ drives predriver
 
-* wire loads (estimate)
+* wire loads, from the extracted core
 cw_A A VSS 1f
 cw_B B VSS 1f
 cw_B2 B2 VSS 1f
 cw_C C VSS 1f
-cw_TX_EN TX_EN VSS 2f
-cw_pos_start_n pos_start_n VSS 0.5f
-cw_pos_mid pos_mid VSS 0.3f
-cw_pos_pn pos_pn VSS 0.3f
-cw_pos_lobe pos_lobe VSS 0.5f
-cw_pos_lobe_n pos_lobe_n VSS 0.5f
-cw_neg_start_n neg_start_n VSS 0.5f
-cw_neg_mid neg_mid VSS 0.3f
-cw_neg_pn neg_pn VSS 0.3f
-cw_neg_lobe neg_lobe VSS 0.5f
-cw_neg_lobe_n neg_lobe_n VSS 0.5f
-cw_P P VSS 1f
-cw_N N VSS 1f
+cw_TX_EN TX_EN VSS 8f
+cw_pos_start_n pos_start_n VSS 8f
+cw_pos_mid pos_mid VSS 3f
+cw_pos_pn pos_pn VSS 3f
+cw_pos_lobe pos_lobe VSS 8f
+cw_pos_lobe_n pos_lobe_n VSS 5f
+cw_neg_start_n neg_start_n VSS 8f
+cw_neg_mid neg_mid VSS 3f
+cw_neg_pn neg_pn VSS 3f
+cw_neg_lobe neg_lobe VSS 8f
+cw_neg_lobe_n neg_lobe_n VSS 5f
+cw_P P VSS 14f
+cw_N N VSS 14f
 .ends glitch_gen

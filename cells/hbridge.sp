@@ -66,30 +66,30 @@ xgnnd gnm_n PD vddp VDD sg13_lv_pmos w=10.4u l=0.13u ng=4 $ cut at pd
 xoutnp OUTN gp_n VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 $ 150 ohm pair at typ
 xoutnn OUTN gn_n vsso VSS sg13_lv_nmos w=26u l=0.13u ng=13 $ 150 ohm pair at typ, footer included
 
-* wire loads (estimate)
-cw_P P VSS 2f
-cw_N N VSS 2f
-cw_PD PD VSS 3f
-cw_pdb pdb VSS 2f
-cw_vddp vddp VSS 4f
-cw_vssp vssp VSS 4f
-cw_vsso vsso VSS 10f
-cw_en_p en_p VSS 0.5f
-cw_enm_p enm_p VSS 0.5f
-cw_buf1_p buf1_p VSS 0.5f
-cw_buf2_p buf2_p VSS 1f
-cw_drv_p drv_p VSS 2f
-cw_gnm_p gnm_p VSS 1f
-cw_gp_p gp_p VSS 3f
-cw_gn_p gn_p VSS 3f
-cw_en_n en_n VSS 0.5f
-cw_enm_n enm_n VSS 0.5f
-cw_buf1_n buf1_n VSS 0.5f
-cw_buf2_n buf2_n VSS 1f
-cw_drv_n drv_n VSS 2f
-cw_gnm_n gnm_n VSS 1f
-cw_gp_n gp_n VSS 3f
-cw_gn_n gn_n VSS 3f
-cw_OUTP OUTP VSS 6f
-cw_OUTN OUTN VSS 6f
+* wire loads, from the extracted core
+cw_P P VSS 1f
+cw_N N VSS 1f
+cw_PD PD VSS 28f
+cw_pdb pdb VSS 33f
+cw_vddp vddp VSS 151f
+cw_vssp vssp VSS 164f
+cw_vsso vsso VSS 37f
+cw_en_p en_p VSS 8f
+cw_enm_p enm_p VSS 2f
+cw_buf1_p buf1_p VSS 8f
+cw_buf2_p buf2_p VSS 9f
+cw_drv_p drv_p VSS 14f
+cw_gnm_p gnm_p VSS 7f
+cw_gp_p gp_p VSS 13f
+cw_gn_p gn_p VSS 12f
+cw_en_n en_n VSS 8f
+cw_enm_n enm_n VSS 2f
+cw_buf1_n buf1_n VSS 8f
+cw_buf2_n buf2_n VSS 9f
+cw_drv_n drv_n VSS 14f
+cw_gnm_n gnm_n VSS 7f
+cw_gp_n gp_n VSS 13f
+cw_gn_n gn_n VSS 13f
+cw_OUTP OUTP VSS 11f
+cw_OUTN OUTN VSS 11f
 .ends hbridge

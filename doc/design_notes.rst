@@ -349,13 +349,15 @@ Matching nets side by side
 Track order against line balance
    A stub running beside another terminal's stub of the same device loads it more the longer
    they run together, so the line whose tracks sat lower got 0.4 fF more on every starved and
-   threshold node and ran 11 ps slower. Fix: the track order alternates line 1, line 2, line 1.
-   The extracted lines then agree within 0.9 ps at typ, 1.8 ps at slow_cold and 0.8 ps at
-   fast_hot.
+   threshold node and ran 11 ps slower. Fix: the starved and threshold nodes of the two lines take
+   the same tracks in every stage, and above the outputs the order is line 1's input with line
+   2's inner net, then line 2's input, then line 1's inner net. The extracted lines agree within
+   1 to 6 ps in the core bench over the four corners.
 
 Half shield
    The shield covered only the stages, so tap2 had a quiet neighbour over more of its length and
-   carried 6 fF more than tap1. Fix: the shield runs over the glitch generator as well.
+   carried 6 fF more than tap1. Fix: the shield runs over the whole matched region, and no tap
+   runs beside it.
 
 Trigger before the bridge rails refill
    A trigger 5 ns after PD fell came before the H-bridge's cut rails had refilled, and gave
@@ -366,9 +368,27 @@ Narrow devices
    which broke M1.d and M1.b. Fix: the script takes the strips' real extents.
 
 Wiring against the estimates
-   The extracted wiring is several times the estimated wire loads of the cells: 52 fF against 5 fF
-   on each tap, 53 fF against 4 fF on B and C, 63 fF against 5 fF on P and N, 36 fF against
-   3 fF on VBN and VBP. At a fixed bias at typ the line delay grows from 454 to 658 ps and the
-   select gap between the lobes from 142 to 366 ps. This adds fixed delay, which already keeps
-   the slow corners out of the trim range. Open (``signoff/pending``, ``core_extracted``).
+   The first full draw placed the glitch generator, the arm latch and both selects at the left
+   end of the row and stretched every line net over the whole matched region, so that each stage
+   saw the same nets pass over it. The extracted wiring was then several times the estimated wire
+   loads of the cells: 52 fF against 5 fF on each tap, 53 fF against 4 fF on B and C, 63 fF
+   against 5 fF on P and N. In the pulser on the extracted core the ring counted only 135 periods
+   in 400 ns at code 31 at slow_cold and the lobes were 864 to 881 ps there (run of 2026-12-20,
+   19:50 UTC). Fix: the row runs dummy select, dummy ring buffer, negative lobe half, select 2,
+   arm latch, positive lobe half, select 1, ring buffer and then the four matched stages, with
+   both second stages mirrored, so that every timing net leaves the stages on one side; the
+   timing nets keep a free track on each side, and only VBN, VBP and the shield still span the
+   matched region. The taps now carry 20 and 25 fF, B and C 27 and 28 fF, P and N 14 fF, and the
+   lobe imbalance of the core alone stays under 0.7 %. The cells' wire loads are now taken from
+   this extraction.
 
+Gate stub beside the drain stub
+   Each device's gate stub ran next to its drain stub, which coupled the starved nodes to the
+   stage switches. Fix: a device whose source is on a rail puts its gate stub in the unused source
+   column, 1 um from the drain stub, which took 2 to 3 fF off every starved node.
+
+Line 1 inner net
+   With the ABBA order, the two stages of line 1 sit at the ends of the matched region, so its
+   inner net crosses the two line 2 stages (61 um) and carries 12 fF against 10 fF on line 2's.
+   Line 2's inner net runs on to where line 1's ends, which keeps the lines within 6 ps of each
+   other in the core bench.

@@ -5,9 +5,9 @@ vsupply vdd 0 {vdd}
 
 * fixed bias: the reference current through the bias bank's own diode pair, with its decoupling
 xref vbn 0 bench_iref
-xnref vbn vbn 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1
-xncopy vbp vbn 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1
-xpref vbp vbp vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+xnref vbn vbn 0 0 sg13_lv_nmos w=0.2u l=0.5u ng=1
+xncopy vbp vbn 0 0 sg13_lv_nmos w=0.2u l=0.5u ng=1
+xpref vbp vbp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1
 xdcn1 vdd vbn vdd vdd sg13_lv_pmos w=5u l=5u ng=1
 xdcn2 vdd vbn vdd vdd sg13_lv_pmos w=5u l=5u ng=1
 xdcp1 0 vbp 0 0 sg13_lv_nmos w=5u l=5u ng=1

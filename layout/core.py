@@ -142,7 +142,10 @@ def place(name, x0, row, band, flip=False):
     if name.startswith("tap"):
         return [(name.partition(":")[2] or rail, gate_x, at(tie_y[row] + 0.25), side)]
 
+    # a source on the rail has no stub, so the gate takes its column, away from the drain
     device = devices[name]
+    if device["s"] == rail:
+        gate_x = source_x
     cell = device_cell(device["kind"], device["w"], device["l"], device["ng"])
     active = pya.DBox()
     for found in shapes_of(cell, ACTIV):
@@ -218,7 +221,8 @@ def width(names):
 # that both nmos rows share one substrate tie
 
 # H-bridge: shared devices on the OUTP/OUTN axis, then each leg outwards from its input stage
-# to its output pair, mirrored, and half of each decoupling capacitor at the outer ends
+# to its output pair, mirrored, and half of each decoupling capacitor at the outer ends; the
+# leg of N is on the left, below the negative lobe
 halves("xbridge.xdcs")
 halves("xbridge.xdcp")
 leg = (["xbridge.xenpc", "xbridge.xenpd", "xbridge.xb1pp", "xbridge.xb2pp", "xbridge.xdrpp",
@@ -236,39 +240,48 @@ def mirrored(name):
     return name if name.startswith("tap") else "xbridge." + other_leg[name.split(".", 1)[1]]
 
 
-def select(prefix):
+def select(prefix, turned=False):
     return (["tap"] + [prefix + name for name in ("xnap1", "xnap2", "xsbp", "xaop1", "xaop2", "xaop3", "xaop4")],
-            ["tap"] + [prefix + name for name in ("xnan1", "xnan2", "xsbn", "xaon1", "xaon2", "xaon3", "xaon4")])
+            ["tap"] + [prefix + name for name in ("xnan1", "xnan2", "xsbn", "xaon1", "xaon2", "xaon3", "xaon4")],
+            turned)
 
 
-def stage(line, number):
+def stage(line, number, turned=False):
     first, second = ("t1", "t2") if number == 1 else ("q1", "q2")
     names = [f"xs{number}{{}}s", f"xs{number}{{}}", f"xc{number}{{}}", f"x{first}{{}}", f"x{second}{{}}"]
-    return tuple([f"xline{line}." + name.format(kind) for name in names] for kind in "pn")
+    return tuple([f"xline{line}." + name.format(kind) for name in names] for kind in "pn") + (turned,)
 
 
-# glitch generator, arm latch and both selects
-regions = [(["tap"] + [f"xglitch.xp{k}{side}" for side in "pn" for k in "123456"],
-            ["tap:shield"] + [f"xglitch.xn{k}{side}" for side in "pn" for k in "123456"]),
-           (["tap"] + [f"xarm.xp{k}" for k in range(1, 6)], ["tap"] + [f"xarm.xn{k}" for k in range(1, 6)]),
-           select("xline1.xsel."), select("xline2.xsel.")]
+def lobe(side):
+    # turned over, so that the inputs face the lines and the output faces away
+    return (["tap"] + [f"xglitch.xp{k}{side}" for k in "123456"],
+            ["tap"] + [f"xglitch.xn{k}{side}" for k in "123456"], True)
+
+
+# one row from left to right: the dummy loads on c, the negative lobe, the select of line 2, the
+# arm latch, the positive lobe, the select of line 1 and the ring tap, then the starved stages.
+# Every timing net leaves the stages to the left, so the blocks that take the most of them sit
+# nearest, and the ring loop closes through the select of line 1 beside the first stage.
+regions = [select("xdsel.", turned=True),
+           (["tap", "xdring.xp1", "xdring.xp2"], ["tap", "xdring.xn1", "xdring.xn2"], False),
+           lobe("n"), select("xline2.xsel.", turned=True),
+           (["tap"] + [f"xarm.xp{k}" for k in range(1, 6)], ["tap"] + [f"xarm.xn{k}" for k in range(1, 6)], False),
+           lobe("p"), select("xline1.xsel."),
+           (["tap", "xring.xp1", "xring.xp2"], ["tap", "xring.xn1", "xring.xn2"], False)]
 
 # starved stages in the order line 1, line 2, line 2, line 1 (ABBA), so the starvers and the
 # capacitors of both lines share one centroid; each stage keeps its switch and threshold pair
-# beside it, and shorted dummies of the starver and the capacitor close both rows
+# beside it, and shorted dummies of the starver and the capacitor close both rows. The second
+# stages are turned over, which keeps the centroids together and puts both line outputs and
+# the inner net of line 2 near the middle of the row.
 ends = [[dummy(model, rail) for model in models] for models, rail in
         ((("xline1.xs1ps", "xline1.xc1p"), "VDD"), (("xline1.xs1ns", "xline1.xc1n"), "VSS"))]
-regions.append((["tap"] + ends[0], ["tap:shield"] + ends[1]))
-matched = [stage(1, 1), stage(2, 1), stage(2, 2), stage(1, 2)]
+regions.append((["tap"] + ends[0], ["tap:shield"] + ends[1], False))
+matched = [stage(1, 1), stage(2, 1), stage(2, 2, turned=True), stage(1, 2, turned=True)]
 regions += matched
 ends = [[dummy(model, rail) for model in models] for models, rail in
         ((("xline1.xc1p", "xline1.xs1ps"), "VDD"), (("xline1.xc1n", "xline1.xs1ns"), "VSS"))]
-regions.append((ends[0], ends[1] + ["tap:shield"]))
-
-# ring tap and the dummy loads on c
-regions.append((["tap", "xring.xp1", "xring.xp2", "xdring.xp1", "xdring.xp2"],
-                ["tap", "xring.xn1", "xring.xn2", "xdring.xn1", "xdring.xn2"]))
-regions.append(select("xdsel."))
+regions.append((ends[0], ends[1] + ["tap:shield"], False))
 
 # tie strips beyond the tallest device of each row
 tie_y = {kind[0]: 1.0 + max(max(device["w"] / device["ng"] * 1e6, 0.3) for device in devices.values()
@@ -288,8 +301,8 @@ def bridge(band):
         left, right = axis - middle / 2, axis + middle / 2
         for name in outward:
             left -= footprint(name)
-            stubs += place(name, left, row, band)
-            stubs += place(mirrored(name), right, row, band, flip=True)
+            stubs += place(mirrored(name), left, row, band)
+            stubs += place(name, right, row, band, flip=True)
             right += footprint(name)
     return stubs, 2 * half + middle
 
@@ -297,38 +310,43 @@ def bridge(band):
 def lines(band):
     stubs = []
     x = 0.0
-    for pmos, nmos in regions:
-        if (pmos, nmos) == matched[0]:
+    for pmos, nmos, turned in regions:
+        if (pmos, nmos, turned) == matched[0]:
             band["matched"] = [x, x]
+        # a stage's narrower nmos row lines up with its pmos row away from the starvers
+        extent = max(width(pmos), width(nmos))
         for row, names in (("p", pmos), ("n", nmos)):
-            position = x
-            for name in names:
-                stubs += place(name, position, row, band)
+            position = x + extent - width(names) if (pmos, nmos, turned) in matched and not turned else x
+            for name in reversed(names) if turned else names:
+                stubs += place(name, position, row, band, flip=turned)
                 position += footprint(name)
-        x += max(width(pmos), width(nmos)) + GAP
-        if (pmos, nmos) == matched[-1]:
+        x += extent + GAP
+        if (pmos, nmos, turned) == matched[-1]:
             band["matched"][1] = x - GAP
     return stubs, x - GAP
 
 
 # channels
 # One Metal3 track a net in each band. Each starved stage keeps its nets on the same tracks,
-# with only its own nets beside the starved node, and every stage sees the same nets pass over
-# it. The lines' inputs, inner nets and outputs lie one track apart in two groups, each taking
-# line 1, line 2 and line 1 in turn: a stub that runs beside the stub of another terminal of
-# its device loads it the more the lower its track, and this order splits that load evenly
-# between the lines. Pairs run over equal spans and the bridge legs' nets share tracks. The
-# other nets fill from the bottom, or from the top when only the upper row uses them, so their
-# stubs stay short. Nets of both bands meet on Metal5 at the left edge.
+# with only its own nets beside the starved node, and the bias and shield tracks run over every
+# stage. The lines' inputs, inner nets and outputs and the lobe nets are quiet: no other net runs
+# on the next track beside them, nor in the lines band on the one after, because a neighbour
+# 0.3 um away adds about 0.14 fF/um and one 0.8 um away about 0.05 fF/um. A stub that runs beside
+# the stub of another terminal of its device loads it the more the lower its track, so the
+# switch inputs of both lines lie above the line outputs, line 1 taking the lowest and the
+# highest of their three tracks. The bridge legs' nets share tracks. The other nets fill from the
+# bottom, or from the top when only the upper row uses them, so their stubs stay short. Nets of
+# both bands meet on Metal5, the supply at the left edge and each lobe net above its own output.
 
 fixed_tracks = {
-    "lines": {"bottom": ["VSS", "VBN p", "s{}n n", "n{}", "t1 q1", "shield", "tap1", "", "xline2.m1", "", "b",
-                         "TX_EN", "tap2", "", "xline1.m1", "", "c"],
+    "lines": {"bottom": ["VSS", "VBN", "s{}n", "n{} p", "t1 q1 n", "shield", "", "", "b", "", "", "c", "",
+                         "", "tap1 xline2.m1", "", "", "tap2", "", "", "xline1.m1 A_IN", "",
+                         "arm"],
               "top": ["VBP", "s{}p", "VDD"]},
-    "bridge": {"bottom": ["VDD", "p", "n", "shield"], "top": []}}
-trunks = {"p": -1.0, "n": -1.5, "VDD": -2.0}
-through = ["VBN", "VBP", "shield", "tap1", "tap2", "b", "c", "xline1.m1", "xline2.m1", "TX_EN"]
-partners = {"b": "c", "tap1": "tap2", "xline1.m1": "xline2.m1", "p": "n"}
+    "bridge": {"bottom": ["VDD", "", "p", "", "n", "", "shield"], "top": []}}
+trunks = {"VDD": -2.0}
+through = ["VBN", "VBP", "shield"]
+quiet = {"tap1", "tap2", "b", "c", "xline1.m1", "xline2.m1", "p", "n"}
 
 
 def fixed_track(net, band):
@@ -348,6 +366,12 @@ def twin(net):
     return None
 
 
+def trunk(net):
+    """The x at which a lobe net drops to the bridge, the middle of its bridge stubs held within its lines stubs."""
+    upper, lower = ([x for one, x, _, _ in band["stubs"] if one == net] for band in bands)
+    return min(max((min(lower) + max(lower)) / 2, min(upper)), max(upper))
+
+
 def tracks_for(stubs, band):
     by_net = {}
     for net, x, y, side in stubs:
@@ -359,42 +383,51 @@ def tracks_for(stubs, band):
     for net in through if "matched" in band else []:
         if net in spans:
             spans[net] = (min(spans[net][0], band["matched"][0]), max(spans[net][1], band["matched"][1]))
-    for net, other in partners.items():
-        if net in spans and other in spans:
-            spans[net] = spans[other] = (min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1]))
+
+    # the inner net of line 2 runs on to where that of line 1 ends, so the lines load alike
+    if "xline2.m1" in spans:
+        spans["xline2.m1"] = (spans["xline2.m1"][0], max(spans["xline2.m1"][1], spans["xline1.m1"][1]))
 
     stacks = {"bottom": [], "top": []}
     index_of = {}
 
-    def free(where, index, span):
+    def clear(span, others):
+        return all(right + 0.3 < span[0] or span[1] + 0.3 < left for (left, right), _ in others)
+
+    def free(net, where, index, reach):
         stack = stacks[where]
-        return index >= len(stack) or all(right + 0.3 < span[0] or span[1] + 0.3 < left for left, right in stack[index])
+        steps = [step for step in range(-reach, reach + 1) if step]
+        beside = [one for step in steps if 0 <= index + step < len(stack) for one in stack[index + step]]
+        if net not in quiet:
+            beside = [one for one in beside if one[1] in quiet]
+        return (index >= len(stack) or clear(spans[net], stack[index])) and clear(spans[net], beside)
 
     def take(net, where, index):
         stack = stacks[where]
         stack.extend([] for _ in range(index + 1 - len(stack)))
-        stack[index].append(spans[net])
+        stack[index].append((spans[net], net))
         index_of[net] = (where, index)
 
     for net in by_net:
         if fixed_track(net, band):
-            if not free(*fixed_track(net, band), spans[net]):
-                raise SystemExit(f"{net} overlaps another net on its track")
+            if not free(net, *fixed_track(net, band), 1):
+                raise SystemExit(f"{net} overlaps another net on its track or beside it")
             take(net, *fixed_track(net, band))
+    reach = 2 if band["name"] == "lines" else 1
     for net in sorted(by_net, key=lambda net: spans[net]):
         if net in index_of:
             continue
         where = "top" if all(side == "top" for _, _, side in by_net[net]) else "bottom"
-        others = [one for one in (partners.get(net), *[key for key, value in partners.items() if value == net])
-                  if one in index_of and index_of[one][0] == where]
-        near = {index_of[one][1] + step for one in others for step in (-1, 0, 1)}
         group = [net] + ([twin(net)] if twin(net) in by_net else [])
         index = 0
-        while index in near or not all(free(where, index, spans[one]) for one in group):
+        while not all(free(one, where, index, reach) for one in group):
             index += 1
         for one in group:
             take(one, where, index)
-    count = len(stacks["bottom"]) + len(stacks["top"])
+
+    # spare tracks between the stacks keep a quiet net at the top of the lower one alone
+    spare = 2 if any(net in quiet for _, net in stacks["bottom"][-1]) else 1
+    count = len(stacks["bottom"]) + spare + len(stacks["top"])
     index_of = {net: index if where == "bottom" else count - 1 - index for net, (where, index) in index_of.items()}
     return by_net, spans, index_of, count
 
@@ -404,7 +437,7 @@ def track_y(index):
 
 
 # every device of the netlist is placed exactly once
-named = [name for pmos, nmos in regions for name in pmos + nmos] + sum(leg + shared, [])
+named = [name for pmos, nmos, _ in regions for name in pmos + nmos] + sum(leg + shared, [])
 named += [mirrored(name) for name in sum(leg, [])]
 named = [name for name in named if not name.startswith("tap")]
 if sorted(named) != sorted(devices):
@@ -420,6 +453,8 @@ for final in (False, True):
     top = layout.create_cell("core")
     for band in bands:
         band["stubs"], band["length"] = band["draw"](band)
+    trunks.update({net: trunk(net) for net in ("p", "n")})
+    for band in bands:
         band["nets"], band["spans"], band["index"], count = tracks_for(band["stubs"], band)
         band["height"] = track_y(count - 1) + 0.6
     if not final:
