@@ -1,8 +1,8 @@
 `timescale 1ps / 1ps
 
 module trim_ctrl #(
-    parameter logic [9:0] TARGET = 10'd301,
-    // a 16-to-8 code step comes within 0.1 of a step in 11.1 cycles at worst (slow_hot)
+    parameter logic [9:0] TARGET = 10'd335,
+    // a 16-to-8 code step comes within 0.1 of a step in 12.3 cycles at worst (slow_hot)
     parameter int SETTLE_CYCLES = 13
 ) (
     input  logic       CLK,

@@ -9,7 +9,7 @@ WAKE_CYCLES = 24
 COUNT_CYCLES = 8
 SYNCHRONIZER_CYCLES = 2
 # slowest 16-to-8 code step of the settling bench, in clock cycles
-MEASURED_SETTLING = 11.1
+MEASURED_SETTLING = 12.3
 
 # the ring model counts 250 + 5 x CODE periods in 400 ns, so a target of 301 ends at code 10
 BENCH = """`timescale 1ps / 1ps
@@ -74,7 +74,7 @@ def expected_cycles(settle):
 
 @pytest.mark.parametrize("settle", [2, 12, 40])
 def test_search_time(tmp_path, settle):
-    cycles, code, trim_ok = search(tmp_path, f".SETTLE_CYCLES({settle})")
+    cycles, code, trim_ok = search(tmp_path, f".TARGET(10'd301), .SETTLE_CYCLES({settle})")
     assert cycles == expected_cycles(settle)
     assert (code, trim_ok) == (10, 1)
 
