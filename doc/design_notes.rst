@@ -317,6 +317,18 @@ Simulation time of the search
    fast_hot, so the ring now starts with the window, which removes about a sixth of its running
    time.
 
+Extracted fingers
+   Magic writes every finger of a device as a device of its own, 589 in the core against 166
+   distinct devices, and the pulser on that netlist ran 58 minutes at the slow corners, 89 at typ
+   and more than 90 at fast_hot, where signoff stopped it. Merging the fingers into one device of the
+   summed width with ng set to their count shortened the lobes by 7 % (512 to 475 ps at typ,
+   code 16). The cause was not traced. Fix: ``make layout`` merges fingers of equal width and length
+   on the same four nets into one device with m set to their count and the mean junction areas
+   and perimeters (``layout/merge.py``), so the totals and the kit's mismatch, which scales with m,
+   stay as drawn. Shorted dummies are dropped. The lobes then agree with the unmerged netlist
+   within 2 ps at typ, slow_cold and fast_hot (imbalance deck at code 16, no mismatch), and the
+   power bench runs in 15 s against 41 s.
+
 Port order of the cosimulated logic
    The first cosimulation fed PD into RST_N, because d_cosim maps the listed nodes of a vector
    onto its bits from the left (the most significant bit first). Fix: the cosimulation top packs
