@@ -40,10 +40,9 @@ trim range at fast_low (more current at less supply).
 Results
 -------
 
-Run X is ``make crossed`` on 2026-12-20 at 17:26 UTC, commit 4340f5d ("Plant the always-on
-reference switch as a fault of the powerdown row"), schematic with estimated wire loads. The
-cells and block benches are the same in every later commit of this release. All figures below
-are from run X unless a row says otherwise.
+Run X3 is ``make crossed`` on 2026-12-20 at 22:09 UTC, commit e8fc3e4 ("Draw the core with short
+timing nets and simulate every row on its extraction"). The block benches simulate the
+schematics, whose wire loads are taken from the extracted core. All figures below are from run X3.
 
 .. list-table::
    :header-rows: 1
@@ -57,22 +56,22 @@ are from run X unless a row says otherwise.
      - Verdict
    * - trig_buf
      - line delay, 2 ns less 0.1 ns trigger edge
-     - -0.22 ps
-     - -0.61 ps (run X2)
-     - -0.58 ps
+     - -0.18 ps
+     - -0.50 ps
+     - -0.54 ps
      - met (at most 5 ps)
    * - trig_buf
      - arm latch holds a high TRIG, passes a low one
      - yes
-     - yes (run X2)
+     - yes
      - yes
      - met
    * - bias_bank
      - largest current step, code 0 to 31
-     - 4.31 %
-     - 4.31 %
-     - 4.35 %
-     - met (at most 4.5 %)
+     - 4.56 %
+     - 4.26 %
+     - 4.27 %
+     - fast_low misses 4.5 %
    * - bias_bank
      - IREF pin current at power-down
      - 6.5 nA
@@ -81,15 +80,15 @@ are from run X unless a row says otherwise.
      - met (at most 10 nA)
    * - delay_line
      - ring count in 400 ns, code 0 and code 31
-     - 275.8, 398.9
-     - 227.4, 361.0
-     - 184.7, 264.1
-     - slow_cold misses the target of 301
+     - 267.9, 364.8
+     - 240.5, 356.8
+     - 189.0, 247.0
+     - slow_cold misses the target of 335
    * - delay_line
      - rise against fall, worst code
-     - 1.40 %
-     - 2.34 %
-     - 1.27 %
+     - 0.84 %
+     - 2.39 %
+     - 1.36 %
      - slow_high misses 2 %
    * - delay_line
      - starved nodes held at power-down
@@ -99,10 +98,10 @@ are from run X unless a row says otherwise.
      - met
    * - glitch_gen
      - lobe width less line offset, P and N
-     - -0.7, -0.8 ps
-     - -0.4, -0.4 ps
-     - -5.5, -5.6 ps
-     - met (within 10 ps)
+     - -12.5, -12.5 ps
+     - -11.5, -11.5 ps
+     - -27.5, -27.5 ps
+     - misses 10 ps at every crossing
    * - glitch_gen
      - P and N overlap
      - 0 ps
@@ -111,49 +110,53 @@ are from run X unless a row says otherwise.
      - met
    * - hbridge
      - output lobe less input pulse, P and N
-     - +10.3, +8.4 ps
-     - +12.5, +4.0 ps
-     - +2.7, -46.6 ps
+     - +14.1, -12.3 ps
+     - +14.7, -18.3 ps
+     - +2.0, -78.9 ps
      - no limit, see below
    * - hbridge
      - swing into 100 ohm
-     - 923 mV
-     - 1197 mV
-     - 709 mV
+     - 915 mV
+     - 1189 mV
+     - 701 mV
      - met (at least 400 mV)
    * - hbridge
      - block current at power-down
-     - 73.6 nA
-     - 3.6 nA
-     - 0.3 nA
+     - 74.1 nA
+     - 0.9 nA
+     - 8.5 nA
      - met (at most 200 nA)
    * - bias_bank
      - 16 to 8 code step into 0.1 of a step
-     - 10.5 cycles
-     - 9.5 cycles
-     - 8.9 cycles
+     - 12.0 cycles
+     - 11.0 cycles
+     - 9.7 cycles
      - met (13-cycle wait)
 
 Failures
 --------
 
-The slow_cold ring counts only 264.1 periods at code 31 against the target of 301, as at the
-locked slow corners, so the search ends at code 31 there. This is the open trim range
-(``lompulse:spec:trim_search``).
+The slow_cold ring counts only 247.0 periods at code 31 against the target of 335 in the block
+bench, and 267.8 in the pulser on the extracted core, as at the locked slow corners, so the search
+ends at code 31 there. This is the open trim range (``lompulse:spec:trim_search``).
 
-At slow_high the line's rising and falling delays differ by 2.33 % at code 0, 2.29 % at code 8
-and 2.15 % at code 16, against the 2 % that the line must hold. The output inverter pair sets a
-fixed rise against fall skew (design notes, "Output driver skew"), and at 1.32 V and -40 C with
-ss devices it leans further than at the locked corners. It is listed in ``signoff/pending``
-(``crossed_line_symmetry``) and is not mended, because the line is to be redesigned for the trim
-range.
+At slow_high the line's rising and falling delays differ by 2.39 % at code 0 and 2.17 % at
+code 16, against the 2 % that the line must hold. The output inverter pair sets a fixed rise
+against fall skew (design notes, "Output driver skew"), and at 1.32 V and -40 C with ss devices
+it leans further than at the locked corners. It is listed in ``signoff/pending``
+(``crossed_line_symmetry``).
 
-In run X the trigger buffer's bench at slow_high did not finish within its 30 minutes, while the
-machine ran three times as many simulations as it has cores. Run X2 is the same bench at
-slow_high alone (``signoff sim benches/blocks/blocks.toml trig_buf --corner slow_high``, 2026-12-20,
-18:21 UTC, commit 09dae2e, same cells and bench), which finished in under two minutes.
+At fast_low the bias bank's largest step, from code 0 to code 1, is 4.56 % against 4.5 %. The
+bank's reference now mirrors 40 times into the starvers, and its steps at the locked corners are
+4.27 to 4.45 %. It is listed (``crossed_bank_step``).
 
-The bridge's negative lobe is 46.6 ps shorter than its input pulse at slow_cold in the block
-bench, where the input pulses have a fixed 40 ps gap. In the pulser bench at slow_cold (run C of
-the README) the two output lobes are 598 and 587 ps, within 11 ps of each other, so the block
-bench's fixed gap overstates it. No limit applies to the bridge alone.
+The glitch generator's lobe comes out 11.5 to 27.5 ps shorter than the line offset at the
+crossings, and 7.1 to 27.5 ps at the locked corners, against 10 ps. Its NOR pull-down was sized
+with the earlier estimated wire loads, and the extracted loads on its inner nodes are several
+times larger. The lobes of the pulser hold this error, and the search target is set from them.
+It is listed (``glitch_width_error``).
+
+The bridge's negative lobe is 78.9 ps shorter than its input pulse at slow_cold in the block
+bench, where the input pulses have a fixed gap. In the pulser on the extracted core at slow_cold
+the two output lobes are 628.7 to 630.2 and 624.4 to 625.8 ps (run D of the README), within
+6 ps of each other, so the block bench's fixed gap overstates it. No limit applies to the bridge alone.

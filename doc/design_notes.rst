@@ -31,10 +31,13 @@ Settling after large code steps
    trial, but 284.5 at the same code right after code 7, so the two-cycle wait of release 0.1 did
    not settle the bias after the large steps of the first trials. The settling bench
    (``benches/blocks/settle.sp``) steps CODE through kit buffers and takes the time until the
-   starving current stays within 0.1 of one code step. A 16 to 8 step takes 10.1 cycles at typ
-   and 11.1 at slow_hot, the slowest corner (8.9 at slow_cold), and 7 to 8 takes at most 4.6.
+   starving current stays within 0.1 of one code step. A 16 to 8 step took 10.1 cycles at typ
+   and 11.1 at slow_hot, the slowest corner (8.9 at slow_cold), and 7 to 8 took at most 4.6.
    Fix: a settling wait of 13 clock cycles (SETTLE_CYCLES), in a timer wide enough for the wake
-   wait and the settling wait together.
+   wait and the settling wait together. With the reference mirrored 40 times into the starvers
+   the 16 to 8 step takes 12.3 cycles at slow_hot and 12.0 at the crossed corner fast_low
+   (``signoff sim benches/blocks/blocks.toml settle``, 2026-12-20, 20:38 UTC and run X3 of the
+   crossed corners), still inside the 13-cycle wait.
 
 Delay line
 ----------
@@ -105,6 +108,32 @@ Tuning range, starved select
    with plain gates in the half period at 1.08 V. It needs a bias current that rises at the slow
    corners, or a trim target that is not common to all corners. Open.
 
+Tuning range on the extracted core
+   With the core drawn, the pulser on its extraction counted 135 periods at code 31 at slow_cold
+   and gave 864 to 881 ps lobes there, because the taps, B, C and the inner nets carried several
+   times their estimated wiring (layout notes, "Wiring against the estimates"). Besides the
+   shorter routes, the select's and-or-invert is three times wider, the line's output inverter
+   (6u/8u) and the inverter that drives the second stage (3u/6u) are wider, and the bias bank's
+   reference is mirrored 40 times into the starvers instead of 26.7 times. On the extracted core
+   the slow corners then count 267.8 (slow_cold) and 267.4 (slow_hot) periods at code 31 (run D), and
+   their lobes are 624 to 639 ps. This third attempt does not close the range either, because
+   typ and fast_hot count about ten codes apart at the same code, so a target that keeps
+   fast_hot off code 0 is far above what the slow corners reach. Open.
+
+Search target on the extracted core
+   Typical lands at code 5 with 611 to 615 ps lobes for a target of 301, but fast_hot then counts
+   above the target at code 0. Targets of 335 and 345 were run at typ and fast_hot on the merged
+   extraction (2026-12-20, 22:08 UTC): 335 ends typ at code 12 with 540 to 541 ps lobes and
+   fast_hot at code 0 with a trim error of 0.40, and 345 ends typ at code 14 with 525 to 526 ps
+   and fast_hot at code 1 with 0.60. The target is 335, which keeps 40 ps to the lower lobe limit
+   at typ. Neither keeps two codes to spare at fast_hot, which counts 331.6, 340.1 and 348.5
+   periods at codes 0, 1 and 2 (run D) (``signoff/pending``, ``trim_range_margin``).
+
+Wider drivers against power-down leakage
+   The wider select, output and inner inverters raised the power-down current at fast_hot from
+   619.8 nA (run C) to 733.8 nA (run D), of which 74.5 nA is the kit cells that stand for the logic's outputs, so
+   the analog blocks draw 659 nA against the 600 nA that leaves room for logic_power. Open.
+
 Ring faster than a lone pulse
    While the ring runs, VBN sits 4.6 mV higher and VBP 3.2 mV lower than before a trigger
    (fast_hot, code 2), so a lone pulse runs its line 31 ps slower than a ring half period there,
@@ -126,6 +155,15 @@ Wide NMOS starvers for matching
    and double the gate area. In the redesign they gave a 3-sigma lobe difference of 20.6 ps over
    30 samples at typ and code 22, but 29.5 ps at code 2 (742 ps lobes), so the mismatch must be
    judged at the operating code.
+
+Mismatch on the extracted core
+   Over 30 fixed-seed samples at typ and code 16 the negative lobe less the positive one has a
+   standard deviation of 15.6 ps on the merged extraction (range -19.7 to +36.7 ps), 11.6 ps on
+   the unmerged extraction and 9.6 ps on the schematic (2026-12-20, 22:10 to 22:32 UTC), against
+   the 8.3 ps that a 25 ps bound at 3 sigma allows. The two extractions assign the random draws
+   to their devices in a different order, and 30 samples know a spread only to about 13 %, so
+   part of the difference between them can be sampling.
+   The worst area imbalance is 3.65 %, against the 10 % limit. Open (``line_mismatch``).
 
 Trigger buffer
 --------------
@@ -151,6 +189,13 @@ Repeating pulse sources
 
 Glitch generator
 ----------------
+
+Width error with the extracted loads
+   With the inner nodes' wire loads taken from the extracted core (7.5 to 8.3 fF against 0.5 fF
+   on the start and lobe nodes, 14 fF on P and N), the lobe comes out 14.2 ps shorter than the
+   line offset at typ, 27.5 ps at slow_cold, 23.0 ps at slow_hot and 7.1 ps at fast_hot
+   (``benches/blocks/glitch_gen.sp``, 2026-12-20). The NOR pull-down has not been trimmed again
+   for these loads. Open.
 
 Width error follows the input edge
    Going from inv_1 to inv_4 drivers on the inputs moved the width error from +0.7 to -8.6 ps at

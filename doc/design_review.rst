@@ -192,39 +192,47 @@ and the test or run that covers it.
      - One search a deck: pulser (an aborted and a whole search) and wake (a whole search after a
        100 us power-down), with reltol 1e-3, trtol or xtrtol 1 and a 20 ns maximum step, chosen
        against a tight reference. The power bench runs at the code of typical's search, with no
-       cosimulation. The pulser still takes 35 minutes at typ and 40 at fast_hot, because no cheaper step
-       setting holds the lobes within 2 ps.
+       cosimulation. The extracted core is simulated with its fingers merged
+       (``layout/merge.py``). The pulser still takes about 40 minutes at typ and fast_hot on the
+       extracted core, because no cheaper step setting holds the lobes within 2 ps.
      - time-step study in the design notes, CI's recorded bench times
    * - L2
      - At code 31 the ring counted 254.5 (slow_cold) and 261.0 (slow_hot) periods against a
        target of 301, so the search ran out of range at both slow corners.
      - serious
-     - Not fixed. A redesign with a replica select in the lobe path showed that the fixed delay
-       (461 ps at slow_cold, 510 ps at slow_hot, against a 516 ps half period) must roughly halve
-       at the slow corners.
-     - pending (``lompulse:spec:trim_search``), design notes "Lobe against ring"
+     - Not fixed after three recorded attempts. A replica select in the lobe path showed that the
+       fixed delay (461 ps at slow_cold, 510 ps at slow_hot, against a 516 ps half period) must
+       roughly halve at the slow corners, a starved select broke the lines' symmetry, and wider
+       drivers with a 40-times mirror reach 267.8 periods at slow_cold against a target of 335
+       on the extracted core.
+     - pending (``lompulse:spec:trim_search``), design notes "Lobe against ring", "Tuning range,
+       starved select" and "Tuning range on the extracted core"
    * - L3
      - Kit flops leak about 21 nA each at fast_hot, so an always-on trim_ctrl would add about
        1 uA to the power-down current.
      - serious
      - Every H-bridge predriver device that is off at power-down sits on a virtual rail that PD
        cuts, and the output NMOS share a footer, so the bridge draws 81.8 nA at fast_hot. The
-       switched logic behind logic_power's header follows with the synthesized netlist.
+       switched logic behind logic_power's header follows with the synthesized netlist. The
+       wider line drivers of the extracted core brought the analog blocks to 659 nA against the
+       600 nA that leaves room for it.
      - powerdown bench at fast_hot, ``benches/blocks/hbridge.sp``; pending (``logic_power``,
-       ``logic_leakage``)
+       ``logic_leakage``, ``analog_powerdown``)
    * - L4
      - The line-to-line mismatch term (50 ps at 3 sigma) and two estimated terms left the lobe
        budget at 460 to 733 ps.
      - serious
-     - The imbalance bench runs at trtol 1 and prints both lobe widths of every sample. The lobe
-       budget keeps its open terms in the error budget.
-     - imbalance bench (30 samples at typ), ``doc/error_budget.rst``
+     - The imbalance bench runs at trtol 1 and prints both lobe widths of every sample. On the
+       extracted core the line mismatch is 47 ps at 3 sigma (9.6 ps sigma on the schematic), over
+       the 25 ps that the starvers are sized for. The lobe budget keeps its open terms in the error
+       budget.
+     - imbalance bench (30 samples at typ), ``doc/error_budget.rst``; pending (``line_mismatch``)
    * - L5
      - The bias did not settle within two clock cycles after large code steps (code 8 counted
        289.4 after code 16 but 284.5 after code 7).
      - minor
      - A settling bench steps CODE through kit buffers and times the starving current into 0.1 of
-       one code step. The slowest 16 to 8 step takes 11.1 cycles (slow_hot), so the settling wait
+       one code step. The slowest 16 to 8 step takes 12.3 cycles (slow_hot), so the settling wait
        is 13 cycles.
      - ``benches/blocks/settle.sp`` at the locked and crossed corners, pulser and wake benches
    * - L6
@@ -254,7 +262,7 @@ and the test or run that covers it.
      - minor
      - ``make pulser`` runs the pulser deck alone at one corner through ``signoff sim`` and plots the
        doublet, and ``make check`` installs the Python packages before the tests. The deck still
-       takes about 35 minutes at typ.
+       takes about 40 minutes at typ on the extracted core.
      - both commands on a fresh clone with an empty HOME (``.ci/run``)
    * - L11
      - The power figure held a typed-in logic share.
@@ -273,8 +281,9 @@ and the test or run that covers it.
      - serious
      - Not fixed in the present design. The replica-select redesign tracked the ring (lobe 68 ps
        above the half period at typ and fast_hot) but cannot land before the range closes,
-       because its slow corners would end at code 31 with lobes near 755 ps.
-     - design notes "Lobe against ring"; pulser bench at every corner
+       because its slow corners would end at code 31 with lobes near 755 ps. On the extracted
+       core the lobes are 540 to 541 ps at typ and 584 to 588 ps at fast_hot after the search.
+     - design notes "Lobe against ring"; pulser bench at every corner; pending (``lobe_tracking``)
    * - L14
      - Plain decks ran at ngspice's default trtol of 7, which misread a lobe by 50 ps at
        fast_hot.
@@ -311,14 +320,16 @@ and the test or run that covers it.
    * - P5
      - The output pair's sleep device alone cannot bring the analog blocks under 500 nA.
      - minor
-     - The H-bridge draws 81.8 nA at fast_hot in power-down with its predrivers cut.
-     - ``benches/blocks/hbridge.sp``, powerdown bench
+     - The H-bridge draws 81.8 nA at fast_hot in power-down with its predrivers cut. The analog
+       blocks draw 659 nA there.
+     - ``benches/blocks/hbridge.sp``, powerdown bench; pending (``analog_powerdown``)
    * - X1
      - Corners that the locked table does not hold: fast devices at low supply and hot, slow
        devices at high supply and cold, passives at the opposite extreme.
      - minor
      - ``make crossed`` runs every block bench at the two crossed corners (fast_low, slow_high) and
        at slow_cold, and ``doc/crossed_corners.rst`` records the run. The line's rise against
-       fall at slow_high (2.33 %) and the trim range at slow_cold fail there and are listed.
-     - ``doc/crossed_corners.rst``; pending (``crossed_line_symmetry``,
-       ``lompulse:spec:trim_search``)
+       fall at slow_high (2.39 %), the bank's step at fast_low (4.56 %), the glitch generator's
+       width error and the trim range at slow_cold fail there and are listed.
+     - ``doc/crossed_corners.rst``; pending (``crossed_line_symmetry``, ``crossed_bank_step``,
+       ``glitch_width_error``, ``lompulse:spec:trim_search``)
