@@ -131,8 +131,9 @@ Search target on the extracted core
 
 Wider drivers against power-down leakage
    The wider select, output and inner inverters raised the power-down current at fast_hot from
-   619.8 nA (run C) to 733.8 nA (run D), of which 74.5 nA is the kit cells that stand for the logic's outputs, so
-   the analog blocks draw 659 nA against the 600 nA that leaves room for logic_power. Open.
+   619.8 nA (run C) to 733.8 nA (run D). The kit cells that stand for the logic's outputs draw
+   74.5 nA of it (the powerdown deck run without the pulser, 2026-12-20), so the analog blocks
+   draw 659 nA against the 600 nA that leaves room for logic_power. Open.
 
 Ring faster than a lone pulse
    While the ring runs, VBN sits 4.6 mV higher and VBP 3.2 mV lower than before a trigger
