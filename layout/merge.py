@@ -44,7 +44,6 @@ def device(line):
 
 def merge(lines):
     merged = {}
-    order = []
     out = []
     for line in lines:
         found = device(line)
@@ -65,15 +64,13 @@ def merge(lines):
         others = tuple(sorted((key, text) for key, text in parameters.items()
                               if key not in SUMMED + ("ng",)))
         key = (model, drain, gate, source, bulk, others)
-        fingers = 1
         sums = [value(parameters.get(field, "0")) for field in SUMMED]
         if key not in merged:
-            merged[key] = [name, fingers] + sums
-            order.append(key)
+            merged[key] = [name, 1] + sums
             out.append(key)
         else:
             entry = merged[key]
-            entry[1] += fingers
+            entry[1] += 1
             entry[2:] = [total + extra for total, extra in zip(entry[2:], sums)]
     text = []
     for item in out:
