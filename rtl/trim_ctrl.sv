@@ -7,7 +7,6 @@ module trim_ctrl #(
 ) (
     input  logic       CLK,
     input  logic       RST_N,
-    input  logic       PD,
     input  logic       RING,
     output logic [4:0] CODE,
     output logic       RING_EN,
@@ -36,9 +35,7 @@ module trim_ctrl #(
     $error("trim_ctrl: COUNT_CYCLES - 1 does not fit the timer");
   end
 
-  logic       clock_open, clock_enable, gated_clock;
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic       clock_enable, gated_clock;
 
   logic [4:0] code;
   logic [2:0] step;
@@ -53,24 +50,16 @@ module trim_ctrl #(
   logic [9:0] count;
   logic       below;
 
-  // CLK stops at its first gate while PD is high, so a running clock draws nothing in power-down;
-  // the clock gate behind it closes after READY
-  assign clock_open   = CLK && !PD;
-  assign clock_enable = !ready && !PD;
-  clock_gate gate (.clk(clock_open), .enable(clock_enable), .gclk(gated_clock));
-
-  // reset release synchronised to the gated clock
-  always_ff @(posedge gated_clock or negedge RST_N or posedge PD)
-    if (!RST_N || PD) reset_sync <= 2'b00;
-    else reset_sync <= {reset_sync[0], 1'b1};
-  assign reset_n = reset_sync[1];
+  // logic_power stops CLK and holds RST_N low while PD is high; the clock gate closes after READY
+  assign clock_enable = !ready;
+  clock_gate gate (.clk(CLK), .enable(clock_enable), .gclk(gated_clock));
 
   // ring count: enable synchronised to the undivided ring, divider and counter frozen with it
   assign window = ring_enable && phase == COUNT;
   assign clear  = phase == SETTLE;
 
-  always_ff @(posedge RING or negedge reset_n)
-    if (!reset_n) window_sync <= 2'b00;
+  always_ff @(posedge RING or negedge RST_N)
+    if (!RST_N) window_sync <= 2'b00;
     else window_sync <= {window_sync[0], window};
 
   always_ff @(posedge RING or posedge clear)
@@ -86,8 +75,8 @@ module trim_ctrl #(
   assign below = count <= TARGET;
 
   // successive approximation, final count and verify count
-  always_ff @(posedge gated_clock or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(posedge gated_clock or negedge RST_N)
+    if (!RST_N) begin
       code        <= 5'b10000;
       step        <= 3'd0;
       timer       <= WAKE_LOAD;
