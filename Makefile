@@ -10,7 +10,7 @@ RUN := build/sim
 # matplotlib needs a writable configuration folder, and HOME may be empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all deps rtl test check pulser blocks crossed drift signoff clean
+.PHONY: all deps rtl test check pulser blocks crossed drift signoff plots clean
 
 all: rtl
 
@@ -66,6 +66,13 @@ drift:
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# datasheet plots from the pulser waveforms of a sign-off run, each plot naming the run
+SIGNOFF_RUN ?= build/signoff/lompulse/spec
+RUN_NAME ?= $(SIGNOFF_RUN)
+
+plots:
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py --dir $(SIGNOFF_RUN) --run "$(RUN_NAME)" --out doc
 
 clean:
 	rm -rf build
