@@ -15,31 +15,29 @@ cpadp OUTP VSS 300f
 cpadn OUTN VSS 300f
 .ends bench_antenna
 
-* trim logic in icarus behind its bridges; the pulser sees it through kit buffers on every output
-* and on RING, with the pad-side loads of READY and TRIM_OK
-.subckt bench_logic CLK RST_N PD RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN READY TRIM_OK
-+ VDD VSS
-xbin ring_in RING VDD VSS sg13g2_buf_1
+* switched trim logic in icarus behind its bridges, with the loads of its inputs and supply (estimate);
+* the domain's own current is not simulated, so a figure from this fixture holds only logic_power's
+.subckt bench_switched CLK_SW RST_SW_N RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN READY
++ TRIM_OK VDD_SW VSS
+xbin ring_in RING VDD_SW VSS sg13g2_buf_1
 cring ring_in VSS 20f
-aadc [CLK RST_N PD ring_in] [clk_d rst_n_d pd_d ring_d] bench_logic_in
-alogic [clk_d rst_n_d pd_d ring_d] [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
+cclock CLK_SW VSS 10f
+creset RST_SW_N VSS 100f
+csupply VDD_SW VSS 1p
+aadc [CLK_SW RST_SW_N ring_in] [clk_d rst_n_d ring_d] bench_switched_in
+alogic [clk_d rst_n_d ring_d] [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
 + bench_trim_logic
 adac [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
-+ [c4_l c3_l c2_l c1_l c0_l ring_en_l tx_en_l ready_l trim_ok_l] bench_logic_out
-xb4 CODE4 c4_l VDD VSS sg13g2_buf_1
-xb3 CODE3 c3_l VDD VSS sg13g2_buf_1
-xb2 CODE2 c2_l VDD VSS sg13g2_buf_1
-xb1 CODE1 c1_l VDD VSS sg13g2_buf_1
-xb0 CODE0 c0_l VDD VSS sg13g2_buf_1
-xbring RING_EN ring_en_l VDD VSS sg13g2_buf_1
-xbtx TX_EN tx_en_l VDD VSS sg13g2_buf_1
-xbready READY ready_l VDD VSS sg13g2_buf_1
-xbok TRIM_OK trim_ok_l VDD VSS sg13g2_buf_1
-cready READY VSS 20f
-ctrim_ok TRIM_OK VSS 20f
++ [CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN READY TRIM_OK] bench_switched_out
 
 * one threshold at mid-supply, because a toggle flop fed through the unknown state toggles twice
-.model bench_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model bench_switched_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model bench_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_cosim.vvp"] delay=1p
-.model bench_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
-.ends bench_logic
+.model bench_switched_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+.ends bench_switched
+
+* pads of the logic's outputs
+.subckt bench_status_pads READY TRIM_OK VSS
+cready READY VSS 20f
+ctrim_ok TRIM_OK VSS 20f
+.ends bench_status_pads

@@ -32,7 +32,7 @@ xbtx tx_en high vdd 0 sg13g2_buf_1
 xbin ring_in ring vdd 0 sg13g2_buf_1
 cring ring_in 0 20f
 
-xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
+xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 transmitter
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 trtol=1

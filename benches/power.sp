@@ -1,55 +1,59 @@
-power: average supply and reference power at a 1 MHz pulse rate, at the code of the typical search
+power: average supply and reference power at a 1 MHz pulse rate after a trim search
 .include cells/core.sp
 .include cells/pulser.sp
 .include benches/fixtures.inc
 
-* trim logic share, not in the transistor run: clock into its gate while CLK runs, and leakage
-.param logic_clock_uw=0.3 logic_leakage_uw=0.03
+* schedule
+* The search after the reset raises READY 200 cycles later, at about 11.2 us. The triggers then
+* come at 1 MHz with CLK still running, and the average spans two whole periods (13 to 15 us).
+.param t_pd_off=1u t_rst=1.1u t_first=12.5u
 .csparam vdd={vdd}
-.csparam logic_uw={logic_clock_uw+logic_leakage_uw}
 
+* supply and reference, each through its pin's 0 V source
 vsupply supply 0 pwl(0 0 200n {vdd})
 vvdd supply vdd 0
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
-* triggers at 1 MHz after the bias has settled
-vtrigger trigger_source 0 pulse(0 {vdd} 2u 100p 100p 10n 1u)
+vtrigger trigger_source 0 pulse(0 {vdd} {t_first} 100p 100p 10n 1u)
 rtrigger trigger_source trig 50
-vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+vpd pd_source 0 pwl(0 {vdd} {t_pd_off} {vdd} {t_pd_off+200p} 0)
 rpd pd_source pd 50
+vrst rst_source 0 pwl(0 0 {t_rst} 0 {t_rst+200p} {vdd})
+rrst rst_source rst_n 50
+vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+rclock clock_source clk 50
 
-* The row is judged at typ only, so the code is the one that the pulser bench's search ends at
-* there (code 12), held by the kit buffers that the logic drives; with no search in the run the
-* logic is not cosimulated.
-vhigh high 0 pwl(0 0 200n {vdd})
-xb4 c4 0 vdd 0 sg13g2_buf_1
-xb3 c3 high vdd 0 sg13g2_buf_1
-xb2 c2 high vdd 0 sg13g2_buf_1
-xb1 c1 0 vdd 0 sg13g2_buf_1
-xb0 c0 0 vdd 0 sg13g2_buf_1
-xbring ring_en 0 vdd 0 sg13g2_buf_1
-xbtx tx_en high vdd 0 sg13g2_buf_1
-xbin ring_in ring vdd 0 sg13g2_buf_1
-cring ring_in 0 20f
+* the switched trim logic in icarus on its virtual supply
+xswitched clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
++ vdd_sw 0 bench_switched
 
-xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
+* the macro and its antenna
+xp trig pd rst_n clk iref outp outn ready trim_ok vdd 0 vdd_sw clk_sw rst_sw_n ring
++ sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok pulser
+xpads ready trim_ok 0 bench_status_pads
 xantenna outp outn 0 bench_antenna
 
-.option reltol=1e-3 trtol=1
-.save i(vvdd) i(viref) v(outp)
+.option reltol=1e-3 xtrtol=1
+.save i(vvdd) i(viref) v(outp) v(ready) v(xp.code4) v(xp.code3) v(xp.code2) v(xp.code1) v(xp.code0)
 
 .control
-tran 5p 4.5u 0 20n
-meas tran supply_avg avg i(vvdd) from=2.5u to=4.5u
-meas tran reference_avg avg i(viref) from=2.5u to=4.5u
-meas tran swing_max max v(outp) from=2.5u to=4.5u
-let transistor_uw = (supply_avg + reference_avg) * vdd * 1e6
-let avg_power_uw = transistor_uw + logic_uw
+tran 5p 15u 0 20n
+meas tran supply_avg avg i(vvdd) from=13u to=15u
+meas tran reference_avg avg i(viref) from=13u to=15u
+meas tran swing_max max v(outp) from=13u to=15u
+meas tran ready_level find v(ready) at=13u
+let code = (16*v(xp.code4) + 8*v(xp.code3) + 4*v(xp.code2) + 2*v(xp.code1) + v(xp.code0)) / vdd
+meas tran code_end find code at=15u
 let outp_peak_mv = swing_max * 1000
+echo "code = $&code_end"
 echo "outp_peak_mv = $&outp_peak_mv"
-echo "transistor_power_uw = $&transistor_uw"
-echo "logic_share_uw = $&logic_uw"
-echo "avg_power_uw = $&avg_power_uw"
+* no figure unless the search has ended before the average starts
+if ready_level > vdd / 2
+  let avg_power_uw = (supply_avg + reference_avg) * vdd * 1e6
+  echo "avg_power_uw = $&avg_power_uw"
+else
+  echo "power: READY is low at 13 us, so the search has not ended"
+end
 .endc
 .end

@@ -1,14 +1,17 @@
-pulser: whole transmitter with one trim search, an aborted search and four triggers
+pulser: whole transmitter waking from a long power-down, an aborted and a whole trim search, and three triggers
 .include cells/core.sp
 .include cells/pulser.sp
 .include benches/fixtures.inc
 
 * schedule
-* The PD pulse lands in the first count window (3.05 to 3.45 us with 13 settling cycles). The
-* whole search after it raises READY 200 cycles later, at about 13.3 us, so the armed triggers
-* follow with 1.2 us of margin. The measurement finds the search from RING_EN and READY.
-.param t_pd_off=1u t_rst=1.1u t_abort=3.1u t_abort_end=3.3u t_search_trig=8u
-.param t_fire1=14.5u t_fire2=15u t_fire3=15.5u
+* TRIG rises inside the 100 us power-down and is held across the wake and the aborted search.
+* RST_N rises right after PD falls, and the PD pulse lands in the first count window (102.05 to
+* 102.45 us with 13 settling cycles). The whole search after it raises READY 200 cycles later, at
+* about 112.3 us. TRIG falls and rises again during that search and is held across READY, so no
+* edge before the armed triggers may fire. The measurement finds the search from RING_EN and READY.
+.param t_held=50u t_wake=100u t_rst=100.1u t_abort=102.1u t_abort_end=102.3u
+.param t_search_low=104u t_search_trig=107u t_held_end=113.5u
+.param t_fire1=114.5u t_fire2=115u t_fire3=115.5u
 .csparam vdd={vdd}
 .csparam t_fire1={t_fire1}
 .csparam t_fire2={t_fire2}
@@ -20,44 +23,50 @@ vvdd supply vdd 0
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
-* trigger: one during the search, then 0.1, 2 and 0.1 ns edges
+* trigger: held across the wake, again during the search and across READY, then 0.1, 2 and 0.1 ns edges
 vtrigger trigger_source 0 pwl(0 0
-+ {t_search_trig} 0 {t_search_trig+100p} {vdd} {t_search_trig+10n} {vdd} {t_search_trig+10.1n} 0
++ {t_held} 0 {t_held+100p} {vdd} {t_search_low} {vdd} {t_search_low+100p} 0
++ {t_search_trig} 0 {t_search_trig+100p} {vdd} {t_held_end} {vdd} {t_held_end+100p} 0
 + {t_fire1} 0 {t_fire1+100p} {vdd} {t_fire1+10n} {vdd} {t_fire1+10.1n} 0
 + {t_fire2} 0 {t_fire2+2n} {vdd} {t_fire2+12n} {vdd} {t_fire2+14n} 0
 + {t_fire3} 0 {t_fire3+100p} {vdd} {t_fire3+10n} {vdd} {t_fire3+10.1n} 0)
 rtrigger trigger_source trig 50
 
-* power-down with its abort pulse, reset right after PD falls, clock
-vpd pd_source 0 pwl(0 {vdd} {t_pd_off} {vdd} {t_pd_off+200p} 0
+* power-down with its abort pulse, reset right after PD falls, clock stopped until 1 us before the wake
+vpd pd_source 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+200p} 0
 + {t_abort} 0 {t_abort+200p} {vdd} {t_abort_end} {vdd} {t_abort_end+200p} 0)
 rpd pd_source pd 50
 vrst rst_source 0 pwl(0 0 {t_rst} 0 {t_rst+200p} {vdd})
 rrst rst_source rst_n 50
-vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+vclock clock_source 0 pulse(0 {vdd} {t_wake-1u+10n} 200p 200p 24.8n 50n)
 rclock clock_source clk 50
 
-xlogic clk rst_n pd ring c4 c3 c2 c1 c0 ring_en tx_en ready trim_ok vdd 0 bench_logic
+* the switched trim logic in icarus on its virtual supply
+xswitched clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
++ vdd_sw 0 bench_switched
 
 * the macro and its antenna
-xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 pulser
+xp trig pd rst_n clk iref outp outn ready trim_ok vdd 0 vdd_sw clk_sw rst_sw_n ring
++ sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok pulser
+xpads ready trim_ok 0 bench_status_pads
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 xtrtol=1
-.save v(outp) v(outn) v(xp.xcore.b) v(clk) v(ring_en) v(ready) v(trim_ok) v(c4) v(c3) v(c2) v(c1) v(c0) v(iref)
+.save v(outp) v(outn) v(xp.xtx.xcore.b) v(clk) v(xp.ring_en) v(ready) v(trim_ok) v(xp.code4) v(xp.code3) v(xp.code2) v(xp.code1) v(xp.code0) v(iref)
 
 .control
-tran 5p 15.55u 0 20n
-let ring = v(xp.xcore.b)
-let code = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd
+tran 5p 115.55u 0 20n
+let ring = v(xp.xtx.xcore.b)
+let ring_en = v(xp.ring_en)
+let code = (16*v(xp.code4) + 8*v(xp.code3) + 4*v(xp.code2) + 2*v(xp.code1) + v(xp.code0)) / vdd
 set filetype=binary
-write pulser.raw v(outp) v(outn) ring v(clk) v(ring_en) v(ready) code
+write pulser.raw v(outp) v(outn) ring v(clk) ring_en v(ready) code
 echo "fire $&t_fire1 $&t_fire2 $&t_fire3" > schedule.txt
 echo "vdd $&vdd" >> schedule.txt
-meas tran iref_pin_max max v(iref) from=3.5u to=14.4u
+meas tran iref_pin_max max v(iref) from=102.5u to=114.4u
 let iref_pin_mv = iref_pin_max * 1000
 echo "iref_pin_mv = $&iref_pin_mv"
-meas tran trim_ok_end find v(trim_ok) at=15.5u
+meas tran trim_ok_end find v(trim_ok) at=115.5u
 let trim_ok_level = trim_ok_end / vdd
 echo "trim_ok = $&trim_ok_level"
 rusage everything

@@ -1,4 +1,4 @@
-"""Figures of the pulser and wake benches, from the waveform and schedule that each deck writes.
+"""Figures of the pulser bench, from the waveform and schedule that its deck writes.
 
 usage: python3 -m measurements.pulser [--dir RUN_FOLDER] [--plot FILE.png]
 """
@@ -98,7 +98,7 @@ def plot(waves, schedule, path):
     figure.savefig(path)
 
 
-def main(bench="pulser"):
+def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--plot")
@@ -106,10 +106,10 @@ def main(bench="pulser"):
     folder = pathlib.Path(args.dir)
     try:
         schedule = read_schedule(folder / "schedule.txt", SCHEDULE_KEYS)
-        waves = read_raw(folder / f"{bench}.raw")
+        waves = read_raw(folder / "pulser.raw")
         values = figures(waves, schedule, logic_target())
     except (WaveformError, doublet.MeasurementError) as error:
-        print(f"{bench}: {error}", file=sys.stderr)
+        print(f"pulser: {error}", file=sys.stderr)
         return 1
     for name, value in values:
         print(f"{name} = {value:.6g}")

@@ -163,6 +163,16 @@ def test_pulse_during_search_costs_a_doublet():
     assert table["doublets"] == 2
 
 
+def test_pulse_from_held_trigger_costs_a_doublet():
+    # a long lobe group while TRIG is held high across the wake is tied to no trigger
+    waves, fires = _bench_waves()
+    stray = make_doublet(waves["time"], 1e-6, width=900e-12)
+    waves["v(outp)"] = waves["v(outp)"] + np.clip(stray, 0, None)
+    waves["v(outn)"] = waves["v(outn)"] + np.clip(-stray, 0, None)
+    table = dict(pulser.figures(waves, {"fire": fires, "vdd": [1.2]}, 310))
+    assert table["doublets"] == 2
+
+
 def test_plot_writes_a_png(tmp_path):
     waves, fires = _bench_waves()
     pulser.plot(waves, {"fire": fires, "vdd": [1.2]}, tmp_path / "doublet.png")
