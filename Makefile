@@ -10,7 +10,7 @@ RUN := build/sim
 # matplotlib needs a writable configuration folder, and HOME may be empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all deps rtl test check pulser blocks crossed drift signoff clean
+.PHONY: all deps rtl test check pulser blocks crossed drift signoff clean logic
 
 all: rtl
 
@@ -91,3 +91,14 @@ build/layout/core.gds: layout/core.py $(LAYOUT_CELLS)
 build/layout/cells/%.sp: cells/%.sp
 	mkdir -p $(dir $@)
 	grep -v '^cw_' $< > $@
+
+# switched trim logic: the kit's flow into build/flow, and its netlist as kit-cell SPICE
+FLOW_SOURCES := rtl/trim_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) flow/run.sh
+
+logic: build/logic/trim_ctrl.sp
+
+# the flow starts afresh, because its own make does not see every change of the configuration
+build/logic/trim_ctrl.sp: $(FLOW_SOURCES) flow/netlist_spice.py
+	rm -rf build/flow
+	flow/run.sh build/flow
+	$(PYTHON) flow/netlist_spice.py build/flow/results/ihp-sg13g2/trim_ctrl/base/6_final.v $@

@@ -46,6 +46,7 @@ module trim_ctrl #(
   logic       window, clear;
   logic [1:0] window_sync;
   logic [1:0] divider;
+  logic       counted_ring, divided_clock;
   logic [7:0] counter;
   logic [9:0] count;
   logic       below;
@@ -62,16 +63,31 @@ module trim_ctrl #(
     if (!RST_N) window_sync <= 2'b00;
     else window_sync <= {window_sync[0], window};
 
-  always_ff @(posedge RING or posedge clear)
-    if (clear) divider <= 2'd0;
-    else if (window_sync[1]) divider <= divider + 2'd1;
+  // The synchronised enable gates the ring, and the divider is a Johnson pair (00, 01, 11, 10),
+  // so no logic sits between flops at the ring's 0.7 ns. An enable in the divider's data path
+  // missed that period by 40 ps at the slow corner.
+  clock_gate ring_gate (.clk(RING), .enable(window_sync[1]), .gclk(counted_ring));
 
-  always_ff @(negedge divider[1] or posedge clear)
+  always_ff @(posedge counted_ring or posedge clear)
+    if (clear) divider <= 2'b00;
+    else divider <= {divider[0], !divider[1]};
+
+  // The divided clock leaves through a buffer of its own, which the flow's constraints name.
+  // A generated clock on the divider's flop, or on an inverter that the tree builder clones,
+  // stops the tree builder.
+`ifdef SYNTHESIS
+  sg13g2_buf_1 divided_clock_driver (.A(divider[1]), .X(divided_clock));
+`else
+  assign divided_clock = divider[1];
+`endif
+
+  always_ff @(negedge divided_clock or posedge clear)
     if (clear) counter <= 8'd0;
     else counter <= counter + 8'd1;
 
-  // read two clock cycles after the window closes, when the count is frozen
-  assign count = {counter, divider};
+  // read two clock cycles after the window closes, when the count is frozen; the Johnson
+  // pair gives the two lowest bits in binary through one gate
+  assign count = {counter, divider[1], divider[1] ^ divider[0]};
   assign below = count <= TARGET;
 
   // successive approximation, final count and verify count
@@ -141,10 +157,14 @@ module clock_gate (
     input  logic enable,
     output logic gclk
 );
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 latch (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
   logic latched;
 
   always_latch
     if (!clk) latched = enable;
 
   assign gclk = clk && latched;
+`endif
 endmodule

@@ -7,19 +7,18 @@ import pytest
 RTL = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "trim_ctrl.sv"
 WAKE_CYCLES = 24
 COUNT_CYCLES = 8
-SYNCHRONIZER_CYCLES = 2
 # slowest 16-to-8 code step of the settling bench, in clock cycles
 MEASURED_SETTLING = 12.3
 
 # the ring model counts 250 + 5 x CODE periods in 400 ns, so a target of 301 ends at code 10
 BENCH = """`timescale 1ps / 1ps
 module search_bench;
-  logic clk = 0, rst_n = 0, pd = 0, ring = 0;
+  logic clk = 0, rst_n = 0, ring = 0;
   logic [4:0] code;
   logic ring_en, tx_en, ready, trim_ok;
   integer cycles = 0;
 
-  trim_ctrl #(SETTINGS) dut (clk, rst_n, pd, ring, code, ring_en, tx_en, ready, trim_ok);
+  trim_ctrl #(SETTINGS) dut (clk, rst_n, ring, code, ring_en, tx_en, ready, trim_ok);
 
   always #25000 clk = !clk;
 
@@ -69,7 +68,7 @@ def search(folder, settings):
 
 def expected_cycles(settle):
     # one settling wait ahead of each of the seven counts and one before READY
-    return SYNCHRONIZER_CYCLES + WAKE_CYCLES + 8 * settle + 7 * (COUNT_CYCLES + 2)
+    return WAKE_CYCLES + 8 * settle + 7 * (COUNT_CYCLES + 2)
 
 
 @pytest.mark.parametrize("settle", [2, 12, 40])

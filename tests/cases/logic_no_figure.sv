@@ -1,0 +1,6 @@
+module logic_bench;
+  initial begin
+    $display("logic.failures =");
+    $finish;
+  end
+endmodule
