@@ -10,7 +10,7 @@ RUN := build/sim
 # matplotlib needs a writable configuration folder, and HOME may be empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all deps rtl test check pulser blocks crossed drift signoff clean
+.PHONY: all deps rtl test check pulser blocks crossed drift model signoff clean
 
 all: rtl
 
@@ -63,6 +63,15 @@ drift:
 	    --out $(RUN)/drift/$$corner >> build/drift/drift.txt || exit 1; \
 	done
 	grep '^lobes' build/drift/drift.txt
+
+# model bench at every locked corner, then the model's records and the lobe plot in doc/
+MODEL_CORNERS := typ slow_cold slow_hot fast_hot
+
+model:
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUN)/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m measurements.model_records --runs $(RUN)/model --out doc
 
 signoff: rtl
 	signoff run $(CONFIG)
