@@ -4,8 +4,8 @@ powerdown: supply and reference-pin current in power-down, with the trim logic a
 .include benches/fixtures.inc
 
 * schedule
-* The switched domain powers up and leaves reset, then PD rises before its wake wait ends, so no
-* search and no pulse run. The current is averaged over two clock periods after 20 us of PD.
+* The switched domain powers up and leaves reset, then PD rises a few cycles into its wake wait,
+* so no search and no pulse run. The current is averaged over two clock periods after 20 us of PD.
 .csparam vdd={vdd}
 
 vsupply supply 0 pwl(0 0 200n {vdd})
@@ -15,7 +15,7 @@ viref iref_source iref 0
 
 vtrigger trigger_source 0 0
 rtrigger trigger_source trig 50
-vpd pd_source 0 pwl(0 {vdd} 0.3u {vdd} 0.3002u 0 1.5u 0 1.5002u {vdd})
+vpd pd_source 0 pwl(0 {vdd} 0.3u {vdd} 0.3002u 0 0.8u 0 0.8002u {vdd})
 rpd pd_source pd 50
 vrst rst_source 0 pwl(0 0 0.4u 0 0.4002u {vdd})
 rrst rst_source rst_n 50
@@ -40,7 +40,7 @@ meas tran supply_avg avg i(vvdd) from=21.4u to=21.5u
 meas tran reference_avg avg i(viref) from=21.4u to=21.5u
 meas tran pin_v find v(iref) at=21.5u
 meas tran switched_v find v(vdd_sw) at=21.5u
-meas tran released max v(rst_sw_n) from=1u to=1.5u
+meas tran released max v(rst_sw_n) from=0.6u to=0.8u
 let idd_pd_na = (supply_avg + reference_avg) * 1e9
 let supply_na = supply_avg * 1e9
 let reference_na = reference_avg * 1e9

@@ -201,7 +201,10 @@ def main(arguments=None):
         raise SystemExit(f"netlist_spice: {error}")
     options.output.parent.mkdir(parents=True, exist_ok=True)
     header = f"* trim_ctrl from {options.netlist.name}: {count} cells, {fills} of them fill"
-    options.output.write_text("\n".join([header] + lines) + "\n")
+    # The bench names only the kit cells of its own lines, so the netlist brings the kit's
+    # cells along. ngspice keeps the first definition of a cell and ignores the repeats.
+    kit = f'.include "{kit_folder() / "spice" / "sg13g2_stdcell.spice"}"'
+    options.output.write_text("\n".join([header, kit] + lines) + "\n")
     print(f"netlist_spice: {count} cells written to {options.output}", file=sys.stderr)
 
 

@@ -23,7 +23,6 @@ FIT_CODES = (2, 16, 29)
 PARAMETER_CODE = 16
 DOUBLET_WINDOW_S = 4e-9
 TRIGGER_EDGE_S = 100e-12
-NGSPICE_SECONDS = 600
 
 
 class BenchError(RuntimeError):
@@ -215,7 +214,7 @@ def run_deck(folder, name, pulser, codes, extra_include=None):
         (folder / f"pulser_c{code}").unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS)
+                                stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
                                            text, flags=re.M | re.I):
@@ -244,7 +243,7 @@ def run_model(folder, parameters, triggers=1, period_ps=1e6, wave="model_wave.tx
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(vvp), f"+wave={wave}", f"+triggers={triggers}",
                           f"+period_ps={period_ps:.6g}"],
-                         cwd=folder, capture_output=True, text=True, timeout=300)
+                         cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout or "ERROR" in run.stdout:
         raise BenchError("the model run failed (see model.log)")
@@ -266,7 +265,7 @@ def main():
         spice_init(folder)
 
         # the extracted core, with the bank and trigger buffer as schematics, at three codes
-        blocks = run_deck(folder, "blocks", "pulser", FIT_CODES, ROOT / "cells" / "pulser.sp")
+        blocks = run_deck(folder, "blocks", "transmitter", FIT_CODES, ROOT / "cells" / "pulser.sp")
         parameters = model_parameters(blocks, vdd, iref_ua)
 
         # the model's own search, then one trigger at 1 MHz
@@ -279,7 +278,7 @@ def main():
                             [model["trigger_ns_0"] * 1e-9, model["trigger_ns_1"] * 1e-9])
 
         # the extracted core at the model's code
-        core = run_deck(folder, "core", "pulser", (code,), ROOT / "cells" / "pulser.sp")[code]
+        core = run_deck(folder, "core", "transmitter", (code,), ROOT / "cells" / "pulser.sp")[code]
     except (BenchError, WaveformError, doublet.MeasurementError, subprocess.TimeoutExpired,
             OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -71,3 +71,13 @@ def test_missing_file_fails(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert not (tmp_path / "out.sp").exists()
+
+
+def test_written_netlist_brings_the_kit_cells(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "flow" / "netlist_spice.py"),
+                          str(CASES / "trim_netlist.v"), str(tmp_path / "out.sp")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = (tmp_path / "out.sp").read_text().splitlines()
+    assert lines[1].startswith(".include ") and lines[1].endswith('sg13g2_stdcell.spice"')
+    assert lines[2].startswith(".subckt trim_ctrl ")
