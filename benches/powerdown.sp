@@ -4,8 +4,12 @@ powerdown: supply and reference-pin current in power-down, with the trim logic a
 .include benches/fixtures.inc
 
 * schedule
-* The switched domain powers up and leaves reset, then PD rises a few cycles into its wake wait,
-* so no search and no pulse run. The current is averaged over two clock periods after 20 us of PD.
+* The switched domain powers up with VDD, in reset with CLK stopped, and PD rises at 0.5 us, so
+* no search and no pulse run. A domain left unpowered through the supply ramp has floating
+* nodes, and the transient stopped on them. CLK starts 0.5 us before the average, which spans two whole clock
+* periods after 21 us of PD.
+* Nothing behind the AND gate of logic_power sees CLK while PD is high, and every clock edge
+* restarts the time step on the whole logic netlist, so CLK does not run through the rest.
 .csparam vdd={vdd}
 
 vsupply supply 0 pwl(0 0 200n {vdd})
@@ -15,11 +19,11 @@ viref iref_source iref 0
 
 vtrigger trigger_source 0 0
 rtrigger trigger_source trig 50
-vpd pd_source 0 pwl(0 {vdd} 0.3u {vdd} 0.3002u 0 0.8u 0 0.8002u {vdd})
+vpd pd_source 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 rpd pd_source pd 50
 vrst rst_source 0 pwl(0 0 0.4u 0 0.4002u {vdd})
 rrst rst_source rst_n 50
-vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+vclock clock_source 0 pulse(0 {vdd} 21.51u 200p 200p 24.8n 50n)
 rclock clock_source clk 50
 
 * the switched trim logic: the flow's netlist in kit-cell transistors on the virtual supply
@@ -32,21 +36,18 @@ xpads ready trim_ok 0 bench_status_pads
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 trtol=1
-.save i(vvdd) i(viref) v(outp) v(outn) v(iref) v(vdd_sw) v(rst_sw_n)
+.save i(vvdd) i(viref) v(outp) v(outn) v(iref) v(vdd_sw)
 
 .control
-tran 5p 21.5u 0 20n
-meas tran supply_avg avg i(vvdd) from=21.4u to=21.5u
-meas tran reference_avg avg i(viref) from=21.4u to=21.5u
-meas tran pin_v find v(iref) at=21.5u
-meas tran switched_v find v(vdd_sw) at=21.5u
-meas tran released max v(rst_sw_n) from=0.6u to=0.8u
+tran 5p 22u 0 20n
+meas tran supply_avg avg i(vvdd) from=21.9u to=22u
+meas tran reference_avg avg i(viref) from=21.9u to=22u
+meas tran pin_v find v(iref) at=22u
+meas tran switched_v find v(vdd_sw) at=22u
 let idd_pd_na = (supply_avg + reference_avg) * 1e9
 let supply_na = supply_avg * 1e9
 let reference_na = reference_avg * 1e9
 let switched_supply_mv = switched_v * 1000
-let reset_released = released / vdd
-echo "reset_released = $&reset_released"
 echo "switched_supply_mv = $&switched_supply_mv"
 echo "supply_na = $&supply_na"
 echo "reference_na = $&reference_na"
