@@ -385,6 +385,33 @@ Clock running through power-down
    fast_hot in power-down, because the kit clock-gate cell toggles inside even when closed.
    Fix: CLK meets an AND gate with PD before the clock gate, so nothing behind the pin toggles.
 
+Cost of logic_power in transistors
+   With logic_power's 136 kit-cell transistors in place of the nine kit buffers that stood for
+   the logic's outputs, the pulser bench at typ took 56.5 CPU minutes against 38.9 in run D
+   (pulser bench at typ, 2026-12-21 from 01:15 UTC, before the divider became a Johnson pair).
+   It took 1.05 million iterations against 0.98 million, and 3.2 ms against 2.4 ms an iteration,
+   because every device is evaluated at every iteration whether it switches or not. The power
+   bench, which now runs its own search, took 53 minutes. Fix: the wake bench is folded into the
+   pulser bench, which now starts in a 100 us power-down with TRIG held high across the wake, so
+   a sign-off run holds one search fewer. The benches still run over their time aims.
+
+Kit cells of the switched netlist
+   signoff writes the kit cells that the deck and the listed cells name, so the flow's netlist
+   in the powerdown deck met unknown subcircuits (sg13g2_dfrbpq_1 and the gates that logic_power
+   does not use). Fix: the netlist writer includes the kit's cell SPICE ahead of the netlist.
+   ngspice keeps the first definition of a cell and ignores the repeats with a warning.
+
+Switched domain at power-down
+   With the flow's netlist in the powerdown deck (8,900 unknowns), the deck took 17 minutes at
+   fast_hot when the domain ran awake for 0.5 us and CLK toggled through the 20 us power-down,
+   because every clock edge restarts the time step on the whole netlist. An earlier schedule
+   with the domain awake for 1.2 us stopped with a too-small time step at 1.16 us, on a clock
+   edge in the wake wait, and the cause was not traced. A domain left unpowered through the
+   supply ramp stopped the same way at 46 ns on an inner node of a flop. Fix: the domain powers
+   up with VDD, in reset with CLK stopped, PD rises at 0.5 us, and CLK runs only for the last
+   0.5 us, which holds the two periods of the average. The deck then takes 106 s at fast_hot and
+   reads 783.7 nA, against 780.6 nA with the 17-minute schedule.
+
 Layout
 ------
 
@@ -450,3 +477,77 @@ Line 1 inner net
    inner net crosses the two line 2 stages (61 um) and carries 12 fF against 10 fF on line 2's.
    Line 2's inner net runs on to where line 1's ends, which keeps the lines within 6 ps of each
    other in the core bench.
+
+Trim logic
+----------
+
+Figures in this section are from the kit's OpenROAD flow on the switched part of trim_ctrl
+(``flow/run.sh``, slow and fast corners with a 5 % derate).
+
+Keyword instance name
+   The flow's SystemVerilog reader stopped on an instance named ``cell``, a keyword there.
+   Fix: the clock gate's latch instance is named ``latch``.
+
+Clock period for mapping
+   The platform reads the clock period for ABC from the constraints with a text search, found
+   none in the project's constraints and mapped with a period of 0. Fix: ``ABC_CLOCK_PERIOD_IN_PS``
+   is set to the ring's 700 ps.
+
+Divided clock cloned by the tree builder
+   The tree builder crashed when its inverter repair cloned the inverter that carried the divided
+   ring clock. Fix: the divided clock leaves the divider through a buffer of its own
+   (``divided_clock_driver``), on which the constraints define it, and the counter takes its
+   falling edge.
+
+Divider too slow for the ring
+   With the window enable in the divider's data path, the divider missed the 0.7 ns ring period
+   by 38 ps at the slow corner. Fix: the synchronised window gates the ring through a clock gate,
+   and the divider is a Johnson pair (00, 01, 11, 10) with no logic between its flops. Its count
+   in binary is the high flop and the exclusive OR of both.
+
+Tree delay on the enable
+   The tree builder delayed the ring's register branch to match the ring's clock gate, so the
+   synchronised enable reached the gate 142 ps late at the slow corner. Fix: the tree is built
+   without insertion delay, which gives a setup slack of +0.149 ns.
+
+Slack at two corners
+   A generated clock's latency mixes the corners when both are loaded in one session. Fix: the
+   script reads the slack of each corner in a session of its own.
+
+Metastability not simulated
+   The logic bench runs the behavioural description in Icarus, so a synchroniser of one stage
+   passes it as well as one of two. The two stages stand in the RTL (``window_sync``), and no
+   bench shows what they are for. Open, without a fix.
+
+Model
+-----
+
+Figures in this section are from the model bench (``measurements/model.py``).
+
+Schematic cells slower than the extraction
+   At typ and code 16 the schematic cells with their wire loads give lobes of 574.3 and 568.8 ps,
+   and the extracted core 512.2 and 511.3 ps. A model fitted to the schematic block benches put
+   typ's code 12 at 607.5 ps against 540.4 ps on the extraction, 12.4 % off. Fix: the model takes
+   its parameters from the drawn core at codes 2, 16 and 29.
+
+Records not written
+   ngspice read ``write pulser_c$code.raw`` as the variable ``code.raw`` and wrote nothing. Fix:
+   the records are written without an extension and renamed by the script.
+
+Ring too short for a slowed line
+   Under the planted capacitor slip the ring gave only three rising edges in 10 ns at slow_cold,
+   and the bench crashed, which a planted fault must not count as a catch. Fix: the ring runs
+   20 ns and three edges are enough.
+
+Doublet count of the model
+   The doublet counter takes away every lobe group outside a trigger's window, so with only the
+   first trigger passed the second doublet cancelled the first and the count read 0. Fix: every
+   trigger of the record is passed to the counter.
+
+Datasheet plots
+---------------
+
+Sparse idle record
+   The common mode's starting level was averaged over the 0.5 ns before the doublet, which held
+   no sample, because between pulses the time points are up to 20 ns apart. Fix: the level is
+   interpolated at the start of the window.

@@ -30,8 +30,8 @@ built yet names the entry of ``signoff/pending`` that holds it.
      - serious
      - 24 clock cycles of wait after reset or wake, 2 cycles after every code change, PD aborts
        the search and every wake runs a new search.
-     - pulser bench (RST_N 100 ns after PD falls, a PD pulse inside the first search).
-       The logic bench cases are pending (``logic_bench``).
+     - pulser bench (RST_N 100 ns after PD falls, a PD pulse inside the first search), logic
+       bench (a PD pulse inside a search, RST_N right after PD falls)
    * - R3
      - At code 31 the verify step wrapped to code 0 and the trim figure passed with a negative
        value.
@@ -39,7 +39,8 @@ built yet names the entry of ``signoff/pending`` that holds it.
      - No verify count at code 31, or at code 0 with the count above target. TRIM_OK stays low,
        CODE is restored after a verify, and the figure reads 99 when it can't be formed.
      - tests of the trim figure (``tests/test_trim.py``: missing verify window, swapped counts,
-       verify at the wrong code). The logic bench with the range exhausted is pending.
+       verify at the wrong code), logic bench with the range exhausted at both ends, and the
+       planted logic fault (a verify step that keeps the next code)
    * - R4
      - The trim figure could not be formed from trim_ctrl's ports.
      - serious
@@ -50,34 +51,36 @@ built yet names the entry of ``signoff/pending`` that holds it.
      - Near code 29 one code step was about 1.4 counts, so the window phase decided the search.
      - serious
      - The divider's two flops are the two lowest bits of the count, about 310 counts at target.
-     - pulser bench at four corners. The logic bench with steps finer than a count is pending.
+     - pulser bench at four corners, logic bench with ring steps finer than a count
    * - R6
      - The count window crossed clock domains unsynchronised, so a window closing on a carry
        could read a wrong count.
      - serious
      - Two-flop synchroniser of the window enable in the ring domain, the count read two clock
        cycles after the window closes, CLK and RING asynchronous.
-     - pulser bench. Logic bench cases and the flow's constraints are pending.
+     - pulser bench, logic bench (window closing on the 95 to 96 and 255 to 256 carries), the
+       flow's constraints and slack rows
    * - R7
      - TRIG held high across a wake gave a lobe of hundreds of nanoseconds, and TX_EN rising
        inside a trigger gave a short first lobe.
      - serious
      - An arm latch at the core's input, transparent only while TRIG is low, and READY and the
        arm dropped at PD.
-     - pulser bench (a trigger during the search) and wake bench (TRIG held high across the
-       wake), where any stray or malformed lobe group lowers the doublets figure
+     - pulser bench at every corner (TRIG held high across the wake and across READY, and a
+       rising edge during the search), where any stray or malformed lobe group lowers the
+       doublets figure
    * - R8
      - With VBN at VSS and VBP at VDD during power-down, starved nodes drift to mid-rail within
        tens of microseconds.
      - serious
      - At power-down VBN goes to VDD and VBP to VSS, so every stage is a plain inverter.
-     - wake bench (100 us power-down before its search and trigger, at fast_hot)
+     - pulser bench at every corner (100 us power-down before its searches and triggers)
    * - R9
      - The logic's leakage was under-budgeted and not in the power-down figure.
      - serious
      - trim_ctrl at most 35 flops (34 in the RTL) with a share of 500 nA, and the synthesized
        netlist in kit transistors in the powerdown bench.
-     - pending (``logic_leakage``): the powerdown bench holds only the clock-gate cell so far
+     - powerdown bench (the flow's netlist in kit-cell transistors behind logic_power's header)
    * - m1
      - The lobe error budget added systematic terms by root sum of squares and underrated the
        ring-to-lobe offset.
@@ -88,7 +91,7 @@ built yet names the entry of ``signoff/pending`` that holds it.
      - The ring was timed at 1.0 ns, slower than a search trial can run.
      - minor
      - The ring is timed as a 0.7 ns clock.
-     - pending (``logic_flow``)
+     - flow bench (``flow.setup_slack_ns``, ``flow.hold_slack_ns``)
    * - m3
      - Doublets were not tied to their triggers, so a lost trigger and a stray doublet still
        scored three.
@@ -103,9 +106,9 @@ built yet names the entry of ``signoff/pending`` that holds it.
    * - m5
      - The power figure could not see the logic.
      - minor
-     - Its share (0.3 uW of clock into the clock gate, 0.03 uW leakage) is added to the figure
-       as a computed line.
-     - power bench (``power.logic_share_uw``)
+     - First a computed share of 0.33 uW. Now logic_power is transistors in the power bench,
+       around the cosimulated switched part, whose own current is not simulated.
+     - power bench
    * - m6
      - The pulser run could take hours with a small step.
      - minor
@@ -189,12 +192,13 @@ and the test or run that covers it.
      - The pulser deck took 75 to 112 minutes a corner and stopped at its limit at fast_hot, so
        CI could not hold it, let alone an extracted core.
      - serious
-     - One search a deck: pulser (an aborted and a whole search) and wake (a whole search after a
-       100 us power-down), with reltol 1e-3, trtol or xtrtol 1 and a 20 ns maximum step, chosen
-       against a tight reference. The power bench runs at the code of typical's search, with no
-       cosimulation. The extracted core is simulated with its fingers merged
-       (``layout/merge.py``). The pulser still takes about 40 minutes at typ and fast_hot on the
-       extracted core, because no cheaper step setting holds the lobes within 2 ps.
+     - One search a deck, with reltol 1e-3, trtol or xtrtol 1 and a 20 ns maximum step, chosen
+       against a tight reference. The pulser deck holds an aborted and a whole search after a
+       100 us power-down (the wake deck is folded into it), and the power deck one search. The
+       extracted core is simulated with its fingers merged (``layout/merge.py``). With
+       logic_power in transistors the pulser takes about 57 minutes at typ on the extracted
+       core, because no cheaper step setting holds the lobes within 2 ps and every device is
+       evaluated at every time point. Not met.
      - time-step study in the design notes, CI's recorded bench times
    * - L2
      - At code 31 the ring counted 254.5 (slow_cold) and 261.0 (slow_hot) periods against a
@@ -213,11 +217,12 @@ and the test or run that covers it.
      - serious
      - Every H-bridge predriver device that is off at power-down sits on a virtual rail that PD
        cuts, and the output NMOS share a footer, so the bridge draws 81.8 nA at fast_hot. The
-       switched logic behind logic_power's header follows with the synthesized netlist. The
-       wider line drivers of the extracted core brought the analog blocks to 659 nA against the
-       600 nA that leaves room for it.
-     - powerdown bench at fast_hot, ``benches/blocks/hbridge.sp``; pending (``logic_power``,
-       ``logic_leakage``, ``analog_powerdown``)
+       switched logic is the flow's netlist behind logic_power's header, and logic_power holds
+       the clock entry, the reset synchronizer and the isolation. The whole macro draws 783.7 nA
+       at fast_hot in power-down. The wider line drivers of the extracted core brought the analog
+       blocks to 659 nA, over their 600 nA line of the budget.
+     - powerdown bench at fast_hot, ``benches/blocks/hbridge.sp``; pending
+       (``analog_powerdown``)
    * - L4
      - The line-to-line mismatch term (50 ps at 3 sigma) and two estimated terms left the lobe
        budget at 460 to 733 ps.
@@ -234,7 +239,7 @@ and the test or run that covers it.
      - A settling bench steps CODE through kit buffers and times the starving current into 0.1 of
        one code step. The slowest 16 to 8 step takes 12.3 cycles (slow_hot), so the settling wait
        is 13 cycles.
-     - ``benches/blocks/settle.sp`` at the locked and crossed corners, pulser and wake benches
+     - ``benches/blocks/settle.sp`` at the locked and crossed corners, pulser bench
    * - L6
      - The trigger buffer had four inverters where the specification names two stages.
      - minor
@@ -256,25 +261,27 @@ and the test or run that covers it.
      - The cosimulation block was written out in two decks.
      - minor
      - One subcircuit in ``benches/fixtures.inc``.
-     - pulser and wake decks
+     - pulser and power decks
    * - L10
      - The main job took over an hour, and the tests needed packages that only CI installed.
      - minor
      - ``make pulser`` runs the pulser deck alone at one corner through ``signoff sim`` and plots the
        doublet, and ``make check`` installs the Python packages before the tests. The deck still
-       takes about 40 minutes at typ on the extracted core.
+       takes about 57 minutes at typ on the extracted core.
      - both commands on a fresh clone with an empty HOME (``.ci/run``)
    * - L11
      - The power figure held a typed-in logic share.
      - minor
-     - Not yet. The power figure still adds the logic's computed share of 0.33 uW to the transistor
-       figure.
-     - pending (``logic_power``)
+     - The power bench runs a search with logic_power in transistors around the cosimulated
+       switched part, and its figure holds no computed share. The switched part's own current
+       is not simulated there.
+     - power bench
    * - L12
      - The output common mode moves by about 0.45 V with every lobe, and no limit covers it.
      - minor
-     - No change to the circuit. The datasheet is to give the common-mode waveform.
-     - pending (``datasheet``)
+     - No change to the circuit. The datasheet gives the common-mode waveform, its peak and its
+       energy against the differential doublet at every corner.
+     - ``doc/datasheet.rst`` ("Output common mode"), ``doc/plots.py``
    * - L13
      - Trimmed to the same ring count, the lobes were 574 to 576 ps at typ and 643 to 646 ps at
        fast_hot, because the ring's loop held the input select and the lobe did not.
@@ -304,19 +311,22 @@ and the test or run that covers it.
      - One 6-bit timer serves the wake wait, the settling wait and the count window, and two
        generate-time checks stop elaboration when a loaded value does not fit.
      - ``tests/test_trim_ctrl.py`` (search length for settling waits of 2, 12 and 40 cycles,
-       and values of 0 and 41 refused), trim_error_steps in the pulser and wake benches
+       and values of 0 and 41 refused), trim_error_steps in the pulser bench
    * - P3
      - The split wake deck still held two searches.
      - serious
-     - The PD pulse falls inside the first count window of the pulser deck, and the wake deck
-       starts in power-down with TRIG high, so each deck holds one whole search.
+     - The PD pulse falls inside the first count window of the pulser deck. The wake deck, which
+       started in power-down with TRIG high, is now the start of the pulser deck, so the pulser
+       deck holds one whole search after a 100 us power-down.
      - CI's recorded bench times
    * - P4
      - The powerdown deck cannot fire a pulse through logic_power once the switched logic is
        transistors.
      - minor
-     - The powerdown deck keeps a fixed code and one pulse until the switched logic is in it.
-     - pending (``logic_leakage``)
+     - The powerdown deck holds no pulse and no fixed code. The switched domain powers up in
+       reset, PD rises at 0.5 us, and the state after activity is covered by the pulser deck,
+       which starts in a 100 us power-down.
+     - powerdown bench
    * - P5
      - The output pair's sleep device alone cannot bring the analog blocks under 500 nA.
      - minor
