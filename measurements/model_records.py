@@ -198,17 +198,19 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     shown = frequency <= 3e9
     with open(out / "model_psd.csv", "w") as table:
-        table.write(f"# model, {source}; 1 MHz train of {TRAIN_PULSES} doublets into 100 ohm\n")
+        table.write(f"# written by measurements.model_records (make model): model, {source}; "
+                    f"1 MHz train of {TRAIN_PULSES} doublets into 100 ohm\n")
         table.write("frequency_mhz,power_dbm_per_mhz\n")
         for f, value in zip(frequency[shown], dbm[shown]):
             table.write(f"{f / 1e6:.1f},{value:.2f}\n")
     with open(out / "model_power.csv", "w") as table:
-        table.write(f"# model, {source}\n")
+        table.write(f"# written by measurements.model_records (make model): model, {source}\n")
         table.write("rate_hz,avg_power_uw\n")
         for rate, power in zip(RATES_HZ, powers):
             table.write(f"{rate:g},{power:.4f}\n")
     with open(out / "model_lobes.csv", "w") as table:
-        table.write(f"# model bench runs in {runs}; extracted core with the bank and trigger buffer "
+        table.write(f"# written by measurements.model_records (make model): model bench runs in {runs}; "
+                    "extracted core with the bank and trigger buffer "
                     "as schematics, and the model's fit\n")
         table.write("corner,code,source,lobe_pos_ps,lobe_neg_ps\n")
         for corner, code, kind, positive, negative in lobes:
