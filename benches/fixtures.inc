@@ -16,16 +16,18 @@ cpadn OUTN VSS 300f
 .ends bench_antenna
 
 * switched trim logic in icarus behind its bridges, with the loads of its inputs and supply (estimate);
-* the domain's own current is not simulated, so a figure from this fixture holds only logic_power's
-.subckt bench_switched CLK_SW RST_SW_N RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN READY
-+ TRIM_OK VDD_SW VSS
+* the domain's own current is not simulated, so a figure from this fixture holds only logic_power's.
+* The cosimulation gates the CLK pin with PD itself, as logic_power's AND gate does, because a
+* bridge on that gate's output stopped the time step at the slow corners.
+.subckt bench_switched CLK PD CLK_SW RST_SW_N RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN
++ READY TRIM_OK VDD_SW VSS
 xbin ring_in RING VDD_SW VSS sg13g2_buf_1
 cring ring_in VSS 20f
 cclock CLK_SW VSS 10f
 creset RST_SW_N VSS 100f
 csupply VDD_SW VSS 1p
-aadc [CLK_SW RST_SW_N ring_in] [clk_d rst_n_d ring_d] bench_switched_in
-alogic [clk_d rst_n_d ring_d] [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
+aadc [CLK PD RST_SW_N ring_in] [clk_d pd_d rst_n_d ring_d] bench_switched_in
+alogic [clk_d pd_d rst_n_d ring_d] [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
 + bench_trim_logic
 adac [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
 + [CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN READY TRIM_OK] bench_switched_out

@@ -25,7 +25,7 @@ vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 rclock clock_source clk 50
 
 * the switched trim logic in icarus on its virtual supply
-xswitched clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
+xswitched clk pd clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
 + vdd_sw 0 bench_switched
 
 * the macro and its antenna

@@ -392,8 +392,21 @@ Cost of logic_power in transistors
    It took 1.05 million iterations against 0.98 million, and 3.2 ms against 2.4 ms an iteration,
    because every device is evaluated at every iteration whether it switches or not. The power
    bench, which now runs its own search, took 53 minutes. Fix: the wake bench is folded into the
-   pulser bench, which now starts in a 100 us power-down with TRIG held high across the wake, so
+   pulser bench, which now starts in a 30 us power-down with TRIG held high across the wake, so
    a sign-off run holds one search fewer. The benches still run over their time aims.
+
+Time step lost on the gated clock
+   With logic_power's AND gate feeding the clock bridge of the cosimulated logic, the pulser deck
+   stopped at slow_cold and slow_hot with a too-small time step (2.5e-20 s, an eighth of the
+   smallest step that a 20 ns maximum step allows) on a clock edge during a settling wait, 1.7
+   and 5.0 us after the wake, with no node named, while typ and fast_hot ran through (clean-clone
+   run of 2026-12-21 from 02:32 UTC). A 10 ps delay in the bridges or in the cosimulation, a kit
+   buffer ahead of the bridge, a clock shifted by 0.37 ns and 100 Newton iterations a time point
+   each stopped the same way, and a 30 us power-down in place of 100 us stopped later in the
+   search (40.9 us). The cause was not traced. Fix: the bridge takes the CLK pin and PD, as the
+   decks of release 0.2 did, and the cosimulation top gates the clock with PD as the AND gate
+   does. The AND gate and the synchronizer stay in transistors and still release the switched
+   domain's reset.
 
 Kit cells of the switched netlist
    signoff writes the kit cells that the deck and the listed cells name, so the flow's netlist
