@@ -13,9 +13,9 @@ edge runs through delay_line1 and then delay_line2, and the NOR/AND gates of the
 turn the span of each line into one lobe. The gap between the lobes is the input select delay of
 delay_line2. The H-bridge drives OUTP high and OUTN low during the positive lobe and the reverse
 during the negative lobe, and holds both outputs low between pulses. The starving current comes
-from a bias bank whose 5-bit code is set by a successive-approximation search. The search closes
-delay_line1 into a ring and counts it against CLK, so the lobe width is trimmed at start-up and
-at each wake.
+from a bias bank whose 5-bit code is set by a successive-approximation search in trim_ctrl. The
+search closes delay_line1 into a ring and counts it against CLK, so the lobe width is trimmed at
+start-up and at each wake.
 
 .. code-block:: text
 
@@ -37,24 +37,32 @@ at each wake.
 
 The core (both delay lines, the input selects, the arm latch, the ring buffer, the glitch
 generator and the H-bridge) is drawn as one cell of 243.8 by 56.7 um, with the starving devices
-and MOS capacitors of the two lines interleaved in common-centroid order. The trigger buffer and
-the bias bank are added at the top level (``cells/pulser.sp``). trim_ctrl is SystemVerilog, and
-its search logic sits on a supply that logic_power (``cells/logic_power.sp``) switches off at
-power-down.
+and MOS capacitors of the two lines interleaved in common-centroid order. The trigger buffer, the
+bias bank and logic_power are added at the top level (``cells/pulser.sp``).
+
+trim_ctrl is SystemVerilog and is split in two. Its switched part (the search, the ring counter,
+the divider, the window synchronizer and the clock gates) is synthesized by the kit's OpenROAD
+flow into 225 cells with 34 flops on an 80 by 80 um core, and sits on a virtual supply behind
+the PMOS header of logic_power. logic_power (``cells/logic_power.sp``) is always on. It holds the
+header, the AND of CLK with not PD, a two-flop reset synchronizer and nine AND gates that isolate
+CODE, RING_EN, TX_EN, READY and TRIM_OK, all of them kit cells.
 
 .. image:: core_layout.png
    :width: 100%
    :alt: drawn core, devices and routing
 
-The figures in this datasheet come from run D unless they name another source. Run D is the
-clean-clone ``.ci/run`` of the commit "Build only the GDS for the planted layout fault, since the
-extraction step stops on its mismatch" (2026-12-20, 23:03 to 23:58 UTC). It simulates the
-extracted core (capacitance only, fingers merged) with the trigger buffer, the bias bank and the
-kit cells that stand for the logic as schematics with estimated wire loads, and holds trim_ctrl
-whole in the cosimulation, before logic_power. signoff prints its figures as "schematic" because
-some blocks are not drawn. The plots, and the figures whose source is ``make plots``, come from
-its waveforms through ``make plots``, with SIGNOFF_RUN set to the run's
-``build/signoff/lompulse/spec`` folder and RUN_NAME to "run D".
+The figures in this datasheet come from run E unless they name another source. Run E is the
+``.ci/run`` of commit 30a2dd0 in a clean clone with an empty HOME (2026-12-21, 02:32 to 03:52 UTC).
+Its pulser, power, powerdown and imbalance testbenches simulate the extracted core (capacitance
+only, fingers merged) with the trigger buffer and the bias bank as schematics with estimated wire
+loads, so signoff labels their figures "schematic". logic_power is kit-cell transistors in the
+pulser, power and powerdown testbenches. The switched logic is cosimulated in Icarus in the
+pulser and power testbenches, and runs as the flow's netlist in kit-cell transistors in the
+powerdown testbench. The model bench fits its parameters to the extracted core with kit buffers
+in place of the logic's outputs. The plots of this datasheet, and the figures marked ``make
+plots``, come from run E's pulser waveforms through ``doc/plots.py`` (run folder
+``build/signoff/lompulse/spec``, run name "run E"). Only typ and fast_hot are plotted, because
+the pulser testbench stopped early at both slow corners in run E.
 
 Pins
 ----
@@ -106,24 +114,26 @@ Doublet
 While READY is high, a rising TRIG edge passes the trigger buffer and the arm latch into
 delay_line1. The positive lobe P lasts while the edge is inside delay_line1 (TAP1 high and B
 low), and the negative lobe N while it is inside delay_line2 (TAP2 high and C low), so each lobe
-spans exactly one line. P and N do not overlap. The falling TRIG edge runs through both lines
-without forming a lobe. The delay from TRIG to the doublet and the gap between the lobes are
-given under `Timing`_, and the doublet at each corner is shown below.
+spans one line. P and N do not overlap. The falling TRIG edge runs through both lines without
+forming a lobe. The delay from TRIG to the doublet and the gap between the lobes are given under
+`Timing`_, and the doublet at typ and fast_hot is shown below.
 
 .. image:: doublet_corners.png
-   :alt: OUTP - OUTN of the first armed doublet at typ, slow_cold, slow_hot and fast_hot
+   :alt: OUTP - OUTN of the first armed doublet at typ and fast_hot, run E
 
 Trim search
 ~~~~~~~~~~~
 
-trim_ctrl runs the search after RST_N rises and after each wake from power-down. It holds TX_EN
-low, waits 24 CLK cycles for the bias to settle and then decides the five bits of CODE from the
-most significant one down, starting at code 16. Each trial waits 13 CLK cycles after the code
-change, raises RING_EN, which closes delay_line1 into a ring through its input select, and counts
-the ring over eight CLK cycles (400 ns). The ring stops one cycle after the window closes, and
-the count is read one cycle after that. A larger code gives more starving current and a larger
-count. A bit is kept when the count is at or below the target of 335 ring periods, so the search
-ends on the largest code whose ring is no faster than the target.
+A search runs after RST_N rises and after each wake from power-down. logic_power's reset
+synchronizer releases the switched part of trim_ctrl from reset on the second CLK rising edge
+after that. trim_ctrl then holds TX_EN low, waits 24 CLK cycles for the bias to
+settle and decides the five bits of CODE from the most significant one down, starting at code
+16. Each trial waits 13 CLK cycles after the code change, raises RING_EN, which closes
+delay_line1 into a ring through its input select, and counts the ring over eight CLK cycles
+(400 ns). The ring stops one cycle after the window closes, and the count is read one cycle after
+that. A larger code gives more starving current and a larger count. A bit is kept when the count
+is at or below the target of 335 ring periods, so the search ends on the largest code whose ring
+is no faster than the target.
 
 The search then counts once at the final code and once at the code above it, restores the final
 code and raises TRIM_OK when the two counts lie on either side of the target. Where the final code
@@ -133,14 +143,16 @@ RING_EN falls for the last time in either case, and trim_ctrl then gates its clo
 
 A whole search takes about 200 CLK cycles (10 us at 20 MHz), and one with the verify count
 skipped about 23 cycles less. PD aborts a search at any point, and the search that follows PD
-falling starts again from the wake wait.
+falling starts again from the reset synchronizer.
 
 .. image:: search_typ.png
    :alt: CODE, the ring count of each window and READY during the search at typ
 
-The trace shows the pulser testbench at typ. The short RING_EN pulse at 3 us belongs to the
-search that started when RST_N rose, which a PD pulse from 3.1 to 3.3 us aborts. The whole search
-after it counts seven windows (grey), ends at code 12 and raises READY at 13.26 us.
+The trace shows the pulser testbench at typ (run E), which wakes at 100 us with RST_N rising
+0.1 us later. The short RING_EN pulse at 102.0 us belongs to the search that started then, and a
+PD pulse from 102.1 to 102.3 us aborts it. The whole search after it counts seven windows
+(grey), ends at code 12 and raises READY at 112.26 us. CODE reads 0 while PD is high, because
+logic_power isolates it.
 
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~
@@ -148,12 +160,15 @@ Power-down and wake
 PD high drops READY and the arm, aborts a search in progress, opens the IREF path in the bias
 bank and turns all four H-bridge output devices off, so OUTP and OUTN float. It also drives VBN
 to VDD and VBP to VSS, so each starved stage becomes a plain inverter that holds its level
-through a long sleep.
-logic_power stops CLK at its first gate, holds the switched trim_ctrl in reset, isolates CODE,
-RING_EN, TX_EN, READY and TRIM_OK low, and opens the PMOS header of the switched supply.
+through a long sleep. In logic_power, PD stops CLK at its first gate, resets the synchronizer,
+which holds the switched domain in reset and its outputs isolated low, and opens the PMOS header
+of the switched supply.
 
-PD low restores the bias and the switched supply. logic_power releases the reset two CLK edges
-later, and the search of a wake follows. Triggers are accepted again when READY rises.
+PD low restores the bias and the switched supply. The switched domain comes up in reset whatever
+state its flops power up in, logic_power releases it two CLK edges later, and the search of a
+wake follows. Triggers are accepted again when READY rises. The pulser testbench starts in a
+100 us power-down with CLK stopped until 1 us before the wake. At typ and fast_hot in run E the
+starved stages held their levels through it, and the wake's search and doublets were clean.
 
 Trigger rules
 ~~~~~~~~~~~~~
@@ -162,13 +177,17 @@ Trigger rules
   transparent only while TRIG is low.
 - TRIG edges during a search fire nothing, because TX_EN keeps the arm, the glitch generator and
   delay_line2 idle while the ring runs.
-- A TRIG held high across a wake fires nothing when READY rises, and neither does its falling
-  edge. The next rising edge fires.
+- A TRIG held high across a wake, or across READY rising, fires nothing, and neither does its
+  falling edge. The next rising edge fires.
 - Edges of 0.1 to 2 ns are allowed. Measured from the start of each edge, a 2 ns edge starts the
-  doublet 1.04 (fast_hot) to 1.29 ns (slow_cold) later than a 0.1 ns edge (run D,
-  ``make plots``), of which 0.95 ns is the later mid-point of the slower edge. The lobes stay
-  within 2.4 ps of each other over the three armed triggers of the pulser testbench at each
-  corner (run D).
+  doublet 1.04 (fast_hot) to 1.11 ns (typ) later than a 0.1 ns edge (run E, ``make plots``), of
+  which 0.95 ns is the later mid-point of the slower edge. The lobes of the three armed triggers
+  of the pulser testbench lie within 0.9 ps of each other at typ and 0.3 ps at fast_hot (run E).
+
+The pulser testbench at each corner holds TRIG high from inside the power-down across the wake
+and the aborted search, drops and raises it during the whole search, holds it across READY
+rising and then sends three armed triggers (0.1, 2 and 0.1 ns edges). Any doublet or lobe outside
+the windows of the three armed triggers would lower its doublet count.
 
 Clock
 ~~~~~
@@ -176,7 +195,7 @@ Clock
 CLK is needed from RST_N rising or PD falling until READY rises, and may stop or keep running
 after that. While PD is high, CLK is stopped at logic_power's input gate, so it may keep running
 through power-down, and the power-down figure is taken with it running. The count window is eight
-CLK periods, so the trimmed lobe width scales with the CLK period: a CLK that runs 1 % slow leaves
+CLK periods, so the trimmed lobe width scales with the CLK period. A CLK that runs 1 % slow leaves
 lobes about 1 % wider after the search.
 
 Timing
@@ -189,30 +208,33 @@ Timing
    * - Quantity
      - Value
      - Source
+   * - reset synchronizer after PD falling or RST_N rising
+     - 2 CLK rising edges
+     - ``cells/logic_power.sp``
    * - wake wait, settling wait, count window
      - 24, 13 and 8 CLK cycles
      - ``rtl/trim_ctrl.sv``
+   * - PD falling to the first RING_EN
+     - 1.91 us (typ)
+     - run E, ``make plots``, PD falling at 102.3 us
    * - PD falling to READY, whole search
      - 9.96 us (typ, fast_hot)
-     - run D, ``make plots``, PD falling at 3.3 us (pulser) and 100 us (wake)
+     - run E, ``make plots``
    * - PD falling to READY, verify count skipped
      - 8.81 us (slow_cold, slow_hot)
-     - run D, ``make plots``, PD falling at 3.3 us
+     - run D, before logic_power, because the slow corners stopped early in run E
    * - start of a 0.1 ns TRIG edge to the positive lobe's half-peak rise
-     - 774 ps (typ), 1208 ps (slow_cold), 1198 ps (slow_hot), 564 ps (fast_hot)
-     - run D, ``make plots``
+     - 774 ps (typ), 564 ps (fast_hot), and 1208 ps (slow_cold) and 1198 ps (slow_hot) in run D
+     - run E and run D, ``make plots``
    * - gap between the lobes at half peak
-     - 121 ps (typ), 224 ps (slow_cold), 214 ps (slow_hot), 78 ps (fast_hot)
-     - run D, ``make plots``
+     - 122 ps (typ), 78 ps (fast_hot), and 224 ps (slow_cold) and 214 ps (slow_hot) in run D
+     - run E and run D, ``make plots``
 
-logic_power's reset synchronizer adds two CLK cycles to each search, which run D does not hold.
+The first RING_EN comes two synchronizer edges and 37 cycles of waiting after PD falls. Run D's
+search also took 9.96 us from PD falling to READY at typ.
 
 Results
 -------
-
-The tables below hold the figures of run D. *Extracted core* marks a figure of the whole
-pulser on the extracted core, *layout* one of the extracted core alone, and no figure comes from
-the model.
 
 .. list-table::
    :header-rows: 1
@@ -224,54 +246,54 @@ the model.
      - slow_cold
      - slow_hot
      - fast_hot
-     - Netlist
+     - Source
    * - doublets (main_typ, main_corners)
      - exactly 3
      - 3
-     - 3
-     - 3
+     - no value
+     - no value
      - 3
      - extracted core
    * - positive lobe width
      - 500 to 700 ps
-     - 540.4 to 540.9
-     - 628.7 to 630.2
-     - 636.6 to 638.9
+     - 539.9 to 540.8
+     - no value
+     - no value
      - 583.5 to 583.8
      - extracted core
    * - negative lobe width
      - 500 to 700 ps
-     - 540.9 to 541.0
-     - 624.4 to 625.8
-     - 634.1 to 634.3
-     - 587.9 to 588.2
+     - 540.6 to 540.9
+     - no value
+     - no value
+     - 587.8 to 588.1
      - extracted core
    * - output swing, peak to peak
      - at least 400 mV
      - 1016
-     - 705
-     - 651
+     - no value
+     - no value
      - 1324
      - extracted core
    * - energy in 100 to 960 MHz
      - at least 50 %, stretch 65 %
      - 84.2
-     - 94.1
-     - 94.3
+     - no value
+     - no value
      - 83.9
      - extracted core
    * - trim error (code steps)
      - at most 1
-     - 0.06
-     - 99, not met
-     - 99, not met
-     - 0.40
+     - 0.01
+     - no value
+     - no value
+     - 0.38
      - extracted core, logic in d_cosim
    * - final code, TRIM_OK
      -
      - 12, high
-     - 31, low
-     - 31, low
+     - no value
+     - no value
      - 0, high
      - extracted core, logic in d_cosim
    * - lobe-area imbalance, 30 mismatch samples
@@ -281,20 +303,34 @@ the model.
      -
      -
      - extracted core
-   * - doublets after a wake (project row)
-     - exactly 1
+   * - average power at 1 MHz (uW)
+     - at most 60
+     - 25.49
      -
      -
      -
-     - 1
-     - extracted core
-   * - trim error after a wake (project row)
-     - at most 1
+     - extracted core, switched logic in d_cosim
+   * - power-down current (nA)
+     - at most 1000, stretch 100 at 85 C
      -
      -
-     -
-     - 0.40, code 0
-     - extracted core, logic in d_cosim
+     - 26.1
+     - 783.7
+     - extracted core, all logic in transistors
+   * - model lobe width against the extracted core
+     - within 8 %
+     - 0.47
+     - 0.94
+     - 0.84
+     - 1.48
+     - model
+   * - model lobes after its own search (project rows)
+     - 500 to 700 ps
+     - 542.9, 542.5
+     - 624.5, 619.3
+     - 631.3, 629.5
+     - 575.3, 579.3
+     - model
    * - lobe-area imbalance of the core at a fixed bias (project row)
      - at most 10 %
      - 0.45
@@ -302,45 +338,31 @@ the model.
      - 0.63
      - 0.35
      - layout
-   * - model lobe width against transistors
-     - within 8 %
-     - not built
-     - not built
-     - not built
-     - not built
-     - model
+
+All figures are from run E. *Extracted core* marks a figure of the whole pulser on the
+extracted core, *layout* one of the extracted core alone, and *model* one of the real-number
+model. signoff labels the pulser, imbalance and model figures "schematic", because the trigger
+buffer, the bias bank and logic_power are not drawn. The pulser testbench stopped early at both
+slow corners, with too small a time step at a CLK rising edge during the first search after the
+wake (101.66 us at slow_cold, 104.96 us at slow_hot), so those cells hold no value and the
+typ and fast_hot figures are the ones the pulser measurement printed. Run D, with trim_ctrl
+cosimulated whole and no logic_power, gave at slow_cold and slow_hot 3 doublets, lobes of 624.4
+to 638.9 ps, at least 651 mV, at least 94.1 % in band, and a trim error of 99 at code 31 with
+TRIM_OK low.
 
 Each pulser figure is given for the three armed triggers of the run (two with 0.1 ns edges, one
-with a 2 ns edge), as a range where they differ. The swing is the least of the three. The trim
-error is \|N_target - N(CODE)\| over N(CODE+1) - N(CODE), from the ring period on node B in the
-final and verify windows, and reads 99 where the search ran out of range. The doublet count
-subtracts any stray lobe group, and the trigger that the testbench sends during the search
-fires none at any corner.
+with a 2 ns edge), as a range where they differ. The swing and the band energy are the least of
+the three. The trim error is \|N_target - N(CODE)\| over N(CODE+1) - N(CODE), from the ring
+period on node B in the final and verify windows, and reads 99 where the search ran out of
+range. The doublet count subtracts any stray lobe group, so the held TRIG and the edges during
+the search fired nothing at typ and fast_hot.
 
-The supply figures are given apart, because the switched logic behind logic_power changes both.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 16 14 12 16 16
-
-   * - Row
-     - Limit
-     - Figure
-     - Corner
-     - Netlist
-     - Run
-   * - average power at 1 MHz
-     - at most 60 uW
-     - 24.3 uW, of which 0.33 uW is the logic's computed share
-     - typ
-     - extracted core
-     - run D
-   * - power-down current
-     - at most 1000 nA, stretch 100 nA at 85 C
-     - 733.8 nA (fast_hot), 18.8 nA (slow_hot)
-     - fast_hot, slow_hot
-     - extracted core
-     - run D
+The logic rows have no corner. The logic bench and the reset test of trim_ctrl in Icarus give no
+failure and no unknown output, and the kit's OpenROAD flow on the switched part gives a setup
+slack of +0.149 ns, a hold slack of +0.116 ns (the worse of the slow and fast library corners,
+with a 5 % derate) and no routing violation. The planted faults (IREF switch always on, verify
+step keeping the next code, a slip in the line's capacitor width, and a rail strap short in the
+core's layout) were each caught in run E.
 
 .. image:: doublet_spectrum.png
    :alt: energy spectral density of one doublet at typ and fast_hot with the band marked
@@ -351,21 +373,45 @@ band-energy figure. fast_hot is shown beside typ because it keeps the least ener
 Power
 -----
 
-At 1 MHz and typ the supply pin draws 14.83 uA and the IREF pin 5.11 uA (run D, power
-testbench). The testbench holds code 12, where the search at typ ends, with no search in the
-run, triggers at 1 MHz and averages over two whole periods. The transistors take 23.94 uW. The
-trim logic's share of 0.33 uW (0.3 uW of CLK into its clock gate while CLK runs, 0.03 uW of
-leakage) is computed and added, because its synthesized netlist is not yet in the testbench.
-Between pulses the bias bank and the reference are the only static load, so the average power
-falls toward that floor at low pulse rates.
+At 1 MHz and typ the supply pin draws 16.13 uA and the IREF pin 5.11 uA (run E, power
+testbench). The testbench runs its own search after RST_N, which ends at code 12, then sends
+triggers at 1 MHz with CLK still running and averages over two whole periods from 13 to 15 us.
+logic_power is transistors in this testbench, and the switched logic is cosimulated, so its own
+current is not in the figure. That current is the CLK it still receives at its closed clock gate
+after READY (about 0.3 uW by the estimate of the design review, m5) and its leakage. Between
+pulses the bias bank and the reference are the only static load, so the average power falls
+toward that floor at low pulse rates. The model's record of power against pulse rate is under
+`Model`_.
 
 Power-down
 ----------
 
-The power-down figure is the supply current plus the IREF pin current, averaged over whole CLK
-periods 20 us after PD rises, with CLK running. In run D it holds the analog blocks, the IREF pin
-and the kit cells of the logic's clock entry and output buffers at a fixed code. logic_power and
-the switched logic behind its header are not in it yet.
+The power-down figure is the supply current plus the IREF pin current, averaged over two whole
+CLK periods after 21 us of PD, with CLK running for the last 0.5 us. In run E it holds the analog
+blocks, the IREF pin, logic_power and its header, and the flow's netlist of the switched logic
+as kit-cell transistors on the virtual supply. The switched domain powers up with VDD and in
+reset before PD rises, so no search and no pulse run in this testbench, and the state after a
+search is covered by the 100 us power-down at the start of the pulser testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - Corner
+     - Supply pin
+     - IREF pin
+     - Virtual supply of the switched logic
+   * - fast_hot
+     - 776.7 nA
+     - 7.0 nA
+     - 3.6 mV
+   * - slow_hot
+     - 25.8 nA
+     - 0.3 nA
+     - 815 mV
+
+At slow_hot the virtual supply is still at 815 mV at the end of the run, so the switched logic
+there is only partly unpowered. The budget below is kept at fast_hot, where the limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -376,27 +422,30 @@ the switched logic behind its header are not in it yet.
      - Figure
    * - analog blocks
      - 600 nA
-     - 652 nA in run D, over its budget
+     - 652 nA, over its budget (run D, the powerdown testbench less the kit cells that stood for
+       the logic and the IREF pin)
    * - of which the H-bridge
      - 200 nA
      - 81.8 nA in its block testbench (design notes, "Power-down leakage of the output pair")
    * - IREF pin
      - 10 nA
      - 7.0 nA, with the pin at VDD
-   * - logic_power, always-on cells
+   * - logic_power's always-on cells
      - 150 nA
-     - not in the run; the kit cells that stand for the logic draw 74.5 nA
+     - 124 nA for this line and the next together, by difference (run E's total less run D's 659 nA of
+       analog blocks and pin)
    * - header with the switched logic off
      - 100 nA
-     - not in the run
+     -
    * - total
      - 860 nA (limit 1000 nA)
-     - 733.8 nA
+     - 783.7 nA
 
-The figures are from run D except the H-bridge's. The kit cells' share was taken from the
-power-down testbench run without the pulser (2026-12-20), and the analog share is the total less
-that share and the pin. Kit flops leak about 21 nA each at fast_hot (design review, L3), which is
-why the search logic sits behind a header.
+The analog share was last measured alone in run D, whose powerdown testbench held kit cells in
+place of the logic, and the analog blocks have not changed since. Kit flops leak
+about 21 nA each at fast_hot (design review, L3), which is why the 34 flops of the switched
+logic sit behind the header. The 100 nA stretch target at 85 C is met at slow_hot and missed at
+fast_hot.
 
 Output common mode
 ------------------
@@ -413,11 +462,11 @@ specification covers it.
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (run D, ``make plots``)
-     - typ
-     - slow_cold
-     - slow_hot
-     - fast_hot
+   * - Figure (``make plots``)
+     - typ, run E
+     - slow_cold, run D
+     - slow_hot, run D
+     - fast_hot, run E
    * - common-mode peak (mV)
      - 453
      - 361
@@ -429,7 +478,7 @@ specification covers it.
      - 1.16
      - 0.75
    * - share of the common-mode energy in 100 to 960 MHz (%)
-     - 59.4
+     - 59.3
      - 57.7
      - 58.1
      - 62.0
@@ -439,11 +488,12 @@ specification covers it.
      - -1.5
      - -2.6
 
-Referred to the same resistance, the in-band common mode is only 1.5 to 2.6 dB below the
-doublet, so whatever follows the macro must reject it. A balun or common-mode choke with R dB of
-common-mode rejection in the band leaves the common mode at least R + 1.5 dB below the doublet.
-An antenna fed directly is driven in its common mode against the board ground, which the
-testbenches do not model. They load the common mode with the two 300 fF pad capacitances only.
+The slow corners are from run D, because their pulser runs stopped early in run E. Referred to
+the same resistance, the in-band common mode is only 1.5 to 2.6 dB below the doublet, so whatever
+follows the macro must reject it. A balun or common-mode choke with R dB of common-mode rejection
+in the band leaves the common mode at least R + 1.5 dB below the doublet. An antenna fed
+directly is driven in its common mode against the board ground, which the testbenches do not
+model. They load the common mode with the two 300 fF pad capacitances only.
 
 Lobe drift and the wake rule
 ----------------------------
@@ -482,15 +532,77 @@ stays within the 20 ps of the lobe-width error budget at the steepest corner, sl
 20 C moves the lobe by about 0.5 ps at ss. A change of IREF between searches moves the starved
 part of the lobe and has not been simulated.
 
+Model
+-----
+
+The real-number model (``model/lompulse.sv``) is a SystemVerilog pulser for Icarus. It holds
+the search logic as it is built, logic_power's clock entry, reset synchronizer and isolation as
+behaviour, and a ring and doublet whose widths, levels, edges and energy come from runs of the
+extracted core at codes 2, 16 and 29 at the same corner. Its ports, equations and fitted
+parameters at each corner are given in the Real-number model page. The model bench runs the
+model's own search, fires two triggers and runs the extracted core at the model's code, and its
+figure is the worse lobe of the model against the transistors. The model's lobes and that figure
+are in the table under `Results`_.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Model bench, run E
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - code after the model's search
+     - 12
+     - 31
+     - 31
+     - 0
+   * - extracted core at that code (ps)
+     - 540.4, 540.7
+     - 630.5, 624.8
+     - 636.7, 634.3
+     - 583.5, 588.0
+   * - model power at 1 MHz
+     - 24.6 uW
+     - 19.0 uW
+     - 19.1 uW
+     - 34.6 uW
+
+The model's lobes lie within 1.5 % of the extracted core at every corner, and its search ends
+at the same code as the transistors' at typ and fast_hot. At fast_hot the model's ring counts
+337.6 periods at code 0, just above the target, so the model skips the verify count and leaves
+TRIM_OK low, while the transistors count just below the target and raise it. The model's power
+at 1 MHz at typ is 3.4 % under the power testbench's 25.49 uW, because its static current is
+taken without CLK and without logic_power.
+
+The records that are too long for the transistor testbenches come from the model. The spectrum
+of a 1 MHz train of ten doublets and the average power from 10 kHz to 10 MHz are computed with
+the typ parameters, and the lobe width against code is plotted at every corner with the fitted
+curve over the extracted core's runs. These records were made by ``make model`` from model bench
+runs of 2026-12-21, 01:34 to 01:38 UTC, at an earlier commit with the same circuit and model, and
+not from run E. Their parameters and lobes agree with those of run E's model bench to every digit given here
+and in the Real-number model page. Their
+figures are tabled in the Real-number model page, "Records".
+
+.. image:: model_psd.png
+   :alt: power in each 1 MHz of a 1 MHz train of ten doublets, model at typ
+
+.. image:: model_power.png
+   :alt: average supply power of the model against pulse rate at typ
+
+.. image:: model_lobes.png
+   :alt: positive lobe width against code at each corner, extracted core and model fit
+
 Integration
 -----------
 
 IREF
-   The macro sinks 4.5 to 5.5 uA through IREF to VSS. The pin rises to at most 252 mV at
-   fast_hot and 438 mV at slow_cold between the search and the last trigger (run D, pulser
-   testbench), so a source fed from VDD must hold its current with 0.64 V across it at 1.08 V. At
-   power-down the pin rises to VDD and 7.0 nA flows at fast_hot (run D). The testbenches feed the
-   pin from a kit PMOS mirror on a separate supply at VDD.
+   The macro sinks 4.5 to 5.5 uA through IREF to VSS. The pin rises to at most 332 mV at typ
+   and 252 mV at fast_hot between the search and the last trigger (run E, pulser testbench), and
+   to 438 mV at slow_cold in run D, so a source fed from VDD must hold its current with 0.64 V
+   across it at 1.08 V. At power-down the pin rises to VDD and 7.0 nA flows at fast_hot (run E).
+   The testbenches feed the pin from a kit PMOS mirror on a separate supply at VDD.
 
 Outputs and pads
    Each output is loaded by an estimated pad capacitance of 300 fF, because the kit's bond pad
@@ -512,14 +624,16 @@ Supply
 
 Not covered
    Timing jitter and noise (ngspice devices are silent in transient), mismatch at corners other
-   than typ, the crossed corners in the whole pulser (only the block testbenches run there), and
-   the trigger buffer and bias bank as drawn layout.
+   than typ, the crossed corners in the whole pulser (only the block testbenches run there), the
+   trigger buffer, the bias bank and logic_power as drawn layout, metastability in the
+   synchronizers (the logic bench runs the behavioural description), and the switched logic's
+   own current while it runs.
 
 Unmet
 -----
 
-The rows and targets below are not met in run D, or their parts are not built. The bias shift is
-recorded in the design notes, and the other items are listed in ``signoff/pending``.
+The rows and targets below are not met, with the best figure recorded for each. They stand in
+``signoff/pending`` unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -528,45 +642,44 @@ recorded in the design notes, and the other items are listed in ``signoff/pendin
    * - Item
      - Requirement
      - Best figure
+   * - pulser rows at slow_cold and slow_hot (specification)
+     - main function, lobes, swing, band energy and trim error at every corner
+     - no figure in run E, because the transient stopped with too small a time step at a CLK
+       rising edge early in the search (101.66 us at slow_cold, 104.96 us at slow_hot). Not yet
+       in ``signoff/pending``.
    * - trim_search at slow_cold and slow_hot (specification)
      - trim error at most 1
-     - 99: the ring counts 267.8 (slow_cold) and 267.4 (slow_hot) periods at code 31 against
-       335, after three recorded designs (design notes, "Tuning range against the corners")
-   * - model lobe width (specification)
-     - within 8 % of the transistors
-     - the model is not built
-   * - logic bench, reset test, setup and hold slack, routing (specification)
-     - no failure, no unknown output, no negative slack, no violation
-     - not built
+     - 99 in run D: the ring counts 267.8 (slow_cold) and 267.4 (slow_hot) periods at code 31
+       against 335, after three recorded designs (design notes, "Tuning range against the
+       corners")
    * - power-down stretch
      - 100 nA at 85 C
-     - 733.8 nA at fast_hot (18.8 nA at slow_hot)
-   * - lobe tracking
-     - lobes after the search within 25 ps over the corners
-     - 540.4 (typ) to 638.9 ps (slow_hot) in run D
-   * - trim range margin
-     - two codes to spare at each end
-     - fast_hot ends at code 0 (trim error 0.40) and the slow corners at code 31 in run D
-   * - line mismatch
-     - 25 ps between the lobes at 3 sigma
-     - 46.8 ps (sigma 15.6 ps) over 30 samples at typ and code 16 (imbalance testbench,
-       2026-12-20, 22:10 UTC)
-   * - glitch generator width error
-     - 10 ps
-     - 7.1 (fast_hot) to 27.5 ps (slow_cold) short, in the glitch generator's block testbench with
-       the extracted wire loads (2026-12-20)
+     - 783.7 nA at fast_hot (26.1 nA at slow_hot), run E. A stretch row, printed only.
    * - analog power-down share
      - 600 nA at fast_hot
-     - 652 nA in run D
+     - 652 nA in run D, 659 nA with the IREF pin
+   * - lobe tracking
+     - lobes after the search within 25 ps over the corners
+     - 540 to 541 ps at typ (code 12) and 584 to 588 ps at fast_hot (code 0) in run E, 624 to 639 ps at
+       the slow corners (code 31) in run D
+   * - trim range margin
+     - two codes to spare at each end
+     - fast_hot ends at code 0 (trim error 0.38) in run E, and the slow corners at code 31 in run D
+   * - line mismatch
+     - 25 ps between the lobes at 3 sigma
+     - 46.8 ps (sigma 15.6 ps) over 30 samples at typ and code 16 on the extracted core
+       (imbalance testbench, 2026-12-20, 22:10 UTC)
+   * - glitch generator width error
+     - 10 ps
+     - 7.1 (fast_hot) to 27.5 ps (slow_cold) short, in the glitch generator's block testbench,
+       schematic with the extracted wire loads (2026-12-20)
    * - bias shift between ring and pulse
      - 6 ps
      - 31 ps at fast_hot, code 2 (design notes, "Ring faster than a lone pulse")
    * - crossed corners
      - line rise against fall 2 %, bank step 4.5 %
      - 2.39 % at slow_high, 4.56 % at fast_low (crossed corners, run X3)
-   * - logic_power and the switched logic in the testbenches
-     - transistors in the pulser, wake, power and power-down testbenches
-     - run D holds trim_ctrl whole in d_cosim and a computed logic share
-   * - planted faults
-     - a circuit fault that moves a model figure, and a logic fault
-     - not planted
+   * - metastability of the window synchronizer (not in ``signoff/pending``)
+     - shown in a testbench
+     - not simulated, because the logic bench runs the behavioural description (design notes,
+       "Metastability not simulated")

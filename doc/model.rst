@@ -6,7 +6,7 @@ holds the search logic as it is built (``rtl/trim_ctrl.sv``), logic_power's cloc
 synchronizer and isolation as a few lines of behaviour, and the ring of ``model/lompulse_ring.sv``.
 Each doublet is computed from parameters that the model bench takes from runs of the drawn blocks
 at the corner. Every figure on this page that is labelled "model" comes from it, and every other
-figure from the extracted core.
+figure from the extracted core with the bias bank and the trigger buffer as schematics.
 
 Ports
 -----
@@ -67,15 +67,18 @@ supply current against code, and each ``FIXED`` and ``STARVED`` pair is a least-
 three widths or half periods. The other parameters come from the code 16 run. The bench then runs
 the model's own search, fires two triggers and runs the extracted core at the model's code. It
 prints ``lobe_error_pct``, the worse lobe of the model against the extracted core, with every
-parameter.
+parameter. The table below holds the parameters that the model bench fitted at the four locked
+corners in run E, the ``.ci/run`` of commit 30a2dd0 in a clean clone (2026-12-21). The model's
+lobes against the extracted core at each corner, and its power at 1 MHz, are given in the
+datasheet ("Model").
 
 Note that the schematic cells are not used for the parameters. With their estimated wire loads
 they give lobes of 574 and 569 ps at typ and code 16, against 512 and 511 ps on the extraction.
 
-.. list-table:: Parameters and figures of the model bench (make model)
+.. list-table:: Parameters of the model bench in run E
    :header-rows: 1
 
-   * - Figure
+   * - Parameter
      - typ
      - slow_cold
      - slow_hot
@@ -85,21 +88,11 @@ they give lobes of 574 and 569 ps at typ and code 16, against 512 and 511 ps on 
      - 31
      - 31
      - 0
-   * - model lobes (ps)
-     - 542.9, 542.5
-     - 624.5, 619.3
-     - 631.3, 629.5
-     - 575.3, 579.3
-   * - extracted core at that code (ps)
-     - 540.4, 540.7
-     - 630.5, 624.8
-     - 636.7, 634.3
-     - 583.5, 588.0
-   * - lobe_error_pct
-     - 0.47
-     - 0.94
-     - 0.84
-     - 1.48
+   * - TRIM_OK after the model's search
+     - high
+     - low
+     - low
+     - low
    * - BASE_UNITS
      - 24.29
      - 23.08
@@ -145,22 +138,23 @@ they give lobes of 574 and 569 ps at typ and code 16, against 512 and 511 ps on 
      - 11.26
      - 11.75
      - 18.37
-   * - model power at 1 MHz (uW)
-     - 24.6
-     - 19.0
-     - 19.1
-     - 34.6
 
 At fast_hot the supply current does not grow in proportion to the bank's 24 fixed and 31 binary
 units, so ``BASE_UNITS`` is a fitted constant there. The fit still holds the three runs and the
-core at code 0 within 1.5 %.
+core at code 0 within 1.5 %. The model's ring at fast_hot and code 0 counts 337.6 periods in
+400 ns, just above the target of 335, so its search skips the verify count and leaves TRIM_OK
+low, where the transistors count just below the target and raise TRIM_OK (see the datasheet,
+"Results").
 
 Records
 -------
 
 ``make model`` runs the model bench at the four locked corners into ``build/sim/model`` and then
 ``python3 -m measurements.model_records``, which writes the records below into ``doc/``. Each plot
-names the run its parameters came from.
+and file names the runs its parameters came from. The records in ``doc/`` were made from model
+bench runs of 2026-12-21, 01:34 to 01:38 UTC, at an earlier commit with the same circuit and
+model, not from run E. Their parameters and lobes agree with run E's to every digit of the table
+above.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +176,5 @@ names the run its parameters came from.
 
 The train's spectrum is taken over whole periods from the first trigger, so its lines fall on the
 1 MHz bins. The transistor figures at typ for comparison are 84.2 % in band (pulser bench) and
-24.3 uW at 1 MHz (power bench).
+25.49 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both from run
+E.

@@ -16,6 +16,8 @@ CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 SPECTRUM_CORNERS = ("typ", "fast_hot")
 COLORS = {"typ": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:orange",
           "fast_hot": "tab:red"}
+# the wake wait and the first settling wait come before the first RING_EN pulse
+SEARCH_LEAD_S = 2.5e-6
 SIZE = (6.4, 3.4)
 DPI = 100
 
@@ -78,7 +80,14 @@ def save(drawing, path):
 
 
 def plot_doublets(pyplot, corners, run, path):
-    drawing, (axis,) = figure(pyplot, f"Doublet at the locked corners ({run}, extracted core)")
+    names = [corner.name for corner in corners]
+    if len(names) == len(CORNERS):
+        shown = "the locked corners"
+    elif len(names) == 1:
+        shown = names[0]
+    else:
+        shown = ", ".join(names[:-1]) + " and " + names[-1]
+    drawing, (axis,) = figure(pyplot, f"Doublet at {shown} ({run}, extracted core)")
     for corner in corners:
         inside = corner.after_fire(3.2e-9)
         label = f"{corner.name}, code {corner.code}"
@@ -100,7 +109,7 @@ def plot_spectra(pyplot, corners, run, path):
             spectra[corner.name] = (corner, output.energy_spectrum(
                 corner.time, corner.differential, corner.start, corner.stop))
     reference = max(density.max() for _, (_, density) in spectra.values())
-    for name in SPECTRUM_CORNERS:
+    for name in spectra:
         corner, (frequency, density) = spectra[name]
         shown = frequency <= 3e9
         level = 10 * np.log10(np.maximum(density[shown] / reference, 1e-12))
@@ -141,8 +150,12 @@ def search_windows(corner):
 def plot_search(pyplot, corner, run, target, path):
     rows = search_windows(corner)
     time, waves = corner.time, corner.waves
+
+    # The pulser deck wakes from a long power-down, so the plot starts shortly before the
+    # first RING_EN pulse instead of at 0.
+    begin = max(0.0, rows[0][0] - SEARCH_LEAD_S)
     end = corner.ready + 0.6e-6
-    shown = time <= end
+    shown = (time >= begin) & (time <= end)
     drawing, (code_axis, count_axis, logic_axis) = figure(
         pyplot, f"Trim search at {corner.name} ({run}, extracted core)", size=(6.4, 5.2),
         rows=3)
@@ -169,7 +182,7 @@ def plot_search(pyplot, corner, run, target, path):
         count_axis.annotate(f"{count:.1f}", (0.5 * sum(span) * 1e6, count), xytext=(0, 4),
                             textcoords="offset points", fontsize=7, ha="center")
     count_axis.axhline(target, color="black", linestyle="--", linewidth=0.8)
-    count_axis.annotate(f"target {target}", (0.1, target), xytext=(0, 3),
+    count_axis.annotate(f"target {target}", (begin * 1e6 + 0.1, target), xytext=(0, 3),
                         textcoords="offset points", fontsize=7)
     count_axis.set_ylim(low, high)
     count_axis.set_ylabel("ring periods\nin 400 ns")
@@ -180,7 +193,7 @@ def plot_search(pyplot, corner, run, target, path):
                     label="READY")
     logic_axis.set_ylabel("V")
     logic_axis.set_xlabel("time (us)")
-    logic_axis.set_xlim(0, end * 1e6)
+    logic_axis.set_xlim(begin * 1e6, end * 1e6)
     logic_axis.legend(fontsize=8, loc="upper left")
     save(drawing, path)
     return rows
@@ -229,7 +242,11 @@ def main():
     parser.add_argument("--dir", required=True, help="the spec folder of a sign-off run")
     parser.add_argument("--run", required=True, help="the run's name, printed on every plot")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS),
+                        help="the corners to plot, typ among them (all four by default)")
     args = parser.parse_args()
+    if "typ" not in args.corners:
+        parser.error("--corners must hold typ, whose run gives the search and common-mode plots")
     folder, target_folder = pathlib.Path(args.dir), pathlib.Path(args.out)
 
     import matplotlib
@@ -237,7 +254,7 @@ def main():
     import matplotlib.pyplot as pyplot
 
     try:
-        corners = [Corner(folder, name) for name in CORNERS]
+        corners = [Corner(folder, name) for name in CORNERS if name in args.corners]
         typical = corners[0]
         target_folder.mkdir(parents=True, exist_ok=True)
         plot_doublets(pyplot, corners, args.run, target_folder / "doublet_corners.png")

@@ -2,99 +2,131 @@
 
 lompulse is an impulse-radio UWB doublet transmitter hard macro for IHP SG13G2, meant for
 wireless-sensor microcontrollers. Each rising edge on TRIG sends one doublet (a positive lobe, a
-short gap and a negative lobe of 540 to 640 ps each) into a 100 ohm differential antenna, with most
+short gap and a negative lobe of 500 to 700 ps each) into a 100 ohm differential antenna, with most
 of its energy between 100 and 960 MHz. The lobes are set by two current-starved delay lines with
 MOS-capacitor loads, combined by NOR/AND gates into the H-bridge drive. A successive-approximation
-search in SystemVerilog trims the bias of the delay lines at start-up and at every wake. Every
-analog device is sg13_lv MOS at 1.2 V, and between pulses only the bias bank draws current.
+search (trim_ctrl, SystemVerilog) trims the bias of the delay lines at start-up and at every wake.
+Every analog device is sg13_lv MOS at 1.2 V. Between pulses only the bias bank draws current, and
+at power-down the search logic sits behind a PMOS header that logic_power opens.
 
 ```
                  IREF  PD
                   |    |
-               +--v----v---+  VBN, VBP   +--------------------- core ----------------------+
-               | bias_bank |============>|          TAP1          B        TAP2          C  |
-               +-----^-----+             |  +-------------+   +-------------+              |
-                     | CODE[4:0]         |  | delay_line1 |-->| delay_line2 |              |
-TRIG -->[trig_buf]---|------- A_IN ----->|->|  SEL  FB    |   |  ARM=TX_EN  |              |
-                     |                   |  +--^----^-----+   +-------------+              |
-                     |        [arm_latch]|     |    +-- B (ring)  |         |              |
-               +-----+-----+  RING_EN    |     |                  v         v              |
- CLK, RST_N -->| trim_ctrl |------------>|-----+          +------------+ P, N +---------+  |
-   PD -------->|  (logic)  |<-RING-------|--[ring_buf]    | glitch_gen |----->| hbridge |--|--> OUTP
-               |           |  TX_EN      |                +------------+      +---------+--|--> OUTN
-               +-----------+------------>|-------------------------------------------------+
-                READY, TRIM_OK
+               +--v----v---+  VBN, VBP  +---------------------- core ----------------------+
+               | bias_bank |===========>|            TAP1       B          TAP2         C  |
+               +-----^-----+            |  +-------------+  +-------------+                |
+                     | CODE[4:0]        |  | delay_line1 |->| delay_line2 |                |
+TRIG -->[trig_buf]---|------ A_IN ----->|->| SEL  FB = B |  | ARM = TX_EN |                |
+                     |                  |  +-------------+  +-------------+                |
+              +------+------+ RING_EN   |  [arm_latch] [ring_buf]   TAP1, B, TAP2, C       |
+              | logic_power |---------->|                           v                      |
+ CLK, RST_N ->|  always on  |<--RING----|                    +------------+ P, N +---------+ |
+ PD --------->| +---------+ |  TX_EN    |                    | glitch_gen |----->| hbridge |-|--> OUTP
+              | |trim_ctrl|-|---------->|                    +------------+      +---------+-|--> OUTN
+              | |switched | |           +--------------------------------------------------+
+              +-+---------+-+--> READY, TRIM_OK
 ```
+
+logic_power is always on. It holds the PMOS header of the switched supply, the AND of CLK with
+not PD, a two-flop reset synchronizer and the isolation gates of CODE, RING_EN, TX_EN, READY and
+TRIM_OK. The switched part of trim_ctrl (search, counter, divider, window synchronizer and clock
+gates) is synthesized by the kit's OpenROAD flow into 225 cells with 34 flops on an 80 by 80 um
+core.
 
 ## Results
 
-The whole pulser runs at transistor level in ngspice, with the trim logic cosimulated through
-d_cosim, at the four locked corners. The core (both delay lines, the selects, the arm latch, the
-ring buffer, the glitch generator and the H-bridge) is drawn, passes DRC and LVS, and every row
-below simulates its capacitance extraction, with the trigger buffer and the bias bank as
-schematics. No figure comes from the model, which is not built yet. Rows that are not met, and
-parts that are not built, stand in `signoff/pending`.
+The table gives the figures of run E, the `.ci/run` of commit 30a2dd0 in a clean clone with an
+empty HOME (2026-12-21, 02:32 to 03:52 UTC). The pulser, power, powerdown and imbalance benches
+run the whole pulser at transistor level in ngspice with the extracted core (both delay lines,
+the selects, the arm latch, the ring buffer, the glitch generator and the H-bridge, drawn and
+extracted with capacitance only). The trigger buffer and the bias bank are not drawn and run as
+schematics with estimated wire loads, so signoff labels every figure of `signoff/lompulse.toml`
+that holds them "schematic". logic_power is kit-cell transistors in the pulser, power and
+powerdown benches. The switched trim logic is cosimulated in Icarus through d_cosim in the
+pulser and power benches, and the powerdown bench runs the flow's netlist as kit-cell transistors
+behind the header. The model bench fits the real-number model to the extracted core at the same
+corner and holds it against the extracted core at the model's code.
 
-| Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|---|
-| main_typ, main_corners | pulser.doublets | 3 | 3 | 3 | 3 | 3 |
-| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 540.4 to 540.9 | 628.7 to 630.2 | 636.6 to 638.9 | 583.5 to 583.8 |
-| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 540.9 to 541.0 | 624.4 to 625.8 | 634.1 to 634.3 | 587.9 to 588.2 |
-| output_swing | pulser.vpp_mv | at least 400 mV | 1016 | 705 | 651 | 1324 |
-| band_energy | pulser.band_energy_pct | at least 50 % | 84.2 | 94.1 | 94.3 | 83.9 |
-| trim_search | pulser.trim_error_steps | at most 1 | 0.06 (code 12) | 99, not met (code 31) | 99, not met (code 31) | 0.40 (code 0) |
-| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 3.65 worst | | | |
-| average_power | power.avg_power_uw | at most 60 uW | 24.3 | | | |
-| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 733.8 |
-| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 84.2 | 94.1 | 94.3 | 83.9 |
-| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 18.8 | 733.8, not met |
-| wake_doublets (own) | wake.doublets | 1 | | | | 1 |
-| wake_trim (own) | wake.trim_error_steps | at most 1 | | | | 0.40 (code 0) |
-| core_lobe_imbalance (own) | core_lobes.area_imbalance_pct | at most 10 % | 0.45 | 0.62 | 0.63 | 0.35 |
+| Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | Netlist (signoff's label) |
+|---|---|---|---|---|---|---|---|
+| main_typ, main_corners | pulser.doublets | exactly 3 | 3 | no value | no value | 3 | extracted core (schematic) |
+| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 539.9 to 540.8 | no value | no value | 583.5 to 583.8 | extracted core (schematic) |
+| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 540.6 to 540.9 | no value | no value | 587.8 to 588.1 | extracted core (schematic) |
+| output_swing | pulser.vpp_mv | at least 400 mV | 1016 | no value | no value | 1324 | extracted core (schematic) |
+| band_energy | pulser.band_energy_pct | at least 50 % | 84.2 | no value | no value | 83.9 | extracted core (schematic) |
+| trim_search | pulser.trim_error_steps | at most 1 | 0.01 (code 12) | no value | no value | 0.38 (code 0) | extracted core, logic in d_cosim (schematic) |
+| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 3.65 worst | | | | extracted core (schematic) |
+| average_power | power.avg_power_uw | at most 60 uW | 25.5 | | | | extracted core, logic_power in transistors (schematic) |
+| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 783.7 | extracted core, logic_power and the flow's netlist in transistors (schematic) |
+| model_lobe_width | model.lobe_error_pct | at most 8 % | 0.47 | 0.94 | 0.84 | 1.48 | model against the extracted core (schematic) |
+| logic_bench | logic.failures | 0 | 0, no corner | | | | RTL in Icarus (configured) |
+| logic_reset | logic.reset_unknown_outputs | 0 | 0, no corner | | | | RTL in Icarus (configured) |
+| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.149, slow and fast libraries | | | | routed netlist (configured) |
+| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.116, slow and fast libraries | | | | routed netlist (configured) |
+| logic_route | flow.route_violations | 0 | 0, no corner | | | | routed netlist (configured) |
+| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 84.2 | no value | no value | 83.9 | extracted core (schematic) |
+| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 26.1 | 783.7, not met | extracted core, logic_power and the flow's netlist in transistors (schematic) |
+| model_lobe_pos (own) | model.lobe_pos_ps | 500 to 700 ps | 542.9 | 624.5 | 631.3 | 575.3 | model (schematic) |
+| model_lobe_neg (own) | model.lobe_neg_ps | 500 to 700 ps | 542.5 | 619.3 | 629.5 | 579.3 | model (schematic) |
+| core_lobe_imbalance (own, `signoff/core.toml`) | core_lobes.area_imbalance_pct | at most 10 % | 0.45 | 0.62 | 0.63 | 0.35 | extracted core alone (layout) |
 
-Every figure in the table is from run D, the `.ci/run` of commit "Build only the GDS for the
-planted layout fault, since the extraction step stops on its mismatch" in a clean clone
-(2026-12-20, from 23:03 UTC). All of them simulate the extracted core. The pulser rows and the
-wake rows hold the trigger buffer and the bias bank, which are not drawn, as schematics with
-estimated wire loads, so signoff labels those figures "schematic". The last row simulates the
-extracted core alone at a fixed bias (`signoff/core.toml`, labelled "layout"). The
-power figure runs at code 12, where typical's search ends, with no search, and adds the logic's
-computed share of 0.33 uW to the transistor power. The doublet at typ is in `doc/doublet_typ.png`,
-plotted by `python3 -m measurements.pulser --plot` from the typ run of run D.
+The pulser deck stopped early at both slow corners in run E, with too small a time step at a CLK
+rising edge during the first search after the wake (101.66 us at slow_cold, 104.96 us at
+slow_hot, both in a settling wait with the ring off). signoff therefore gives the pulser rows no
+value there and records them as errors, and writes no value for them at the other two corners
+either, so the typ and fast_hot figures above are the ones the pulser measurement printed in
+those runs. Run D, with trim_ctrl cosimulated whole and no logic_power, gave at slow_cold and
+slow_hot: 3 doublets, lobes of 624.4 to 638.9 ps, at least 651 mV, at least 94.1 % in band, and
+a trim error of 99 at code 31. The stop is not yet in `signoff/pending`.
 
-The drawn core (243.8 by 56.7 um, 13825 um2, 885 fF of extracted wiring) is in
-`doc/core_layout.png`, plotted from the built GDS by `layout/plot.py`. `make layout` also merges
-the extracted fingers of each device (`layout/merge.py`), which keeps the lobes within 2 ps and
-runs the pulser in less than half the time.
+Each pulser figure is given for the three armed triggers of the run (two with 0.1 ns edges and one
+with a 2 ns edge), as a range where they differ. The swing and the band energy are the least of
+the three. The trim error is |N_target - N(CODE)| over N(CODE+1) - N(CODE), from the ring period
+on node B in the final and verify windows, and reads 99 where the search ran out of range. The
+model rows hold the real-number model after its own search, with parameters fitted to the
+extracted core at codes 2, 16 and 29 at the same corner. The logic rows have no corner, and the
+flow's slack is the worse of its slow and fast library corners with a 5 % derate. The last row is
+the extracted core alone at a fixed bias. The three planted faults of `signoff/lompulse.toml`
+(reference_switch_always_on, verify_keeps_next_code, line_cap_width_slip) and the layout fault of
+`signoff/core.toml` (rail_strap_short) were each caught in run E.
 
-The search runs out of range at both slow corners, where the fixed delay of the plain gates
-leaves too little of the ring's half period to the bias, and fast_hot ends at code 0, so the
-range keeps no two codes to spare at either end. After the search the lobes are 540 to 541 ps at
-typ and 584 to 588 ps at fast_hot, because the ring's loop holds the select and the lobe does not.
-Both are open, with three recorded design attempts in `doc/design_notes.rst`. A new search (a PD
-pulse) is needed when VDD has moved by more than 1.7 % since the last one. The lobe budget is in
-`doc/error_budget.rst`, and the crossed corners are in `doc/crossed_corners.rst`.
+The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
+E's pulser waveforms at typ and fast_hot, by `doc/plots.py` with `--corners typ fast_hot`,
+because `make plots` needs all four corners. The datasheet (`doc/datasheet.rst`)
+gives the operation, timing and budgets. The drawn core (243.8 by 56.7 um) is in
+`doc/core_layout.png`, plotted from the built GDS by `layout/plot.py`.
 
 ### Bench times
 
-Wall time of each run in run D (from its deck to its log), one core a run on an 8-core machine
-with up to nine runs at once. The whole
-`.ci/run` took 54 minutes.
+Wall time of each run in run E, on an 8-core machine shared with other work, with one core a run
+and the runs of a configuration side by side. The pulser runs give ngspice's own elapsed time, and
+the others the span of their run folder's files. The whole `.ci/run` took 79.6 minutes (02:32:35
+to 03:52:10 UTC).
 
 | Bench | Corners | Time a run | CPU |
 |---|---|---|---|
-| pulser | typ, slow_cold, slow_hot, fast_hot | 38.9, 25.9, 24.7, 49.7 min | 139 min |
-| wake | fast_hot | 48.6 min | 49 min |
-| imbalance | typ, 30 mismatch samples | 11 s | 6 min |
-| power | typ | 13 s | 0.2 min |
-| powerdown | fast_hot, slow_hot | 102 s, 87 s | 3 min |
-| planted circuit fault (powerdown) | fast_hot | 136 s | 2.3 min |
-| `signoff run signoff/core.toml` (DRC, LVS, extraction, core row, layout fault) | four corners | 2 min in all | about 7 min |
+| pulser | typ, fast_hot | 61.6, 72.4 min | 134.0 min |
+| pulser, stopped early | slow_cold, slow_hot | 1.8, 8.4 min | 10.2 min |
+| power | typ | 60.2 min | 60.2 min |
+| imbalance | typ, 30 mismatch samples | 9 to 11 s | 6.7 min |
+| powerdown | fast_hot, slow_hot | 133 s, 122 s | 4.3 min |
+| model | typ, slow_cold, slow_hot, fast_hot | 80, 62, 63, 84 s | 4.8 min |
+| logic | no corner | 4 s | 0.1 min |
+| flow | no corner, on 2 cores | 137 s | 4.6 min |
+| planted faults | powerdown at fast_hot, logic, model at four corners | 133, 6, 173 s | 7.3 min |
+| `signoff run signoff/core.toml` (DRC, LVS, extraction, core row at four corners, layout fault) | four corners | 2 min in all | about 7 min |
 
-`signoff run signoff/lompulse.toml` thus takes about 200 CPU minutes. The pulser and the
-wake bench stay above 30 minutes a run, because a search runs the ring for about 3.2 us (seven
-400 ns windows and the cycle after each) at trtol 1 with the logic cosimulated, and no looser
-step setting holds the lobes within 2 ps (`doc/design_notes.rst`, "Time-step settings").
+`signoff run signoff/lompulse.toml` took 75.4 minutes and about 232 CPU minutes, and CI built
+the layout, ran the flow a first time for `make logic` and ran the tests before it. The CPU total
+stays under the 240 CPU-minutes that a 2-core machine can hold in 120 minutes only because both
+slow pulser runs stopped within 9 minutes. Had they run as long as the typ run, it would be about
+345 CPU minutes, over that bound. The slowest bench, the pulser at fast_hot, took 72.4 minutes,
+so the sign-off run cannot end within its 60 minutes on 8 cores however its runs are spread, and
+the power bench took 60.2 minutes. Both are far over the 30 minutes aimed at for one bench at its
+slowest corner. Each holds one search that runs
+the ring for about 3 us at xtrtol 1 with logic_power's kit cells evaluated at every time point,
+and no looser step setting holds the lobes within 2 ps (`doc/design_notes.rst`, "Time-step
+settings", "Cost of logic_power in transistors").
 
 ## Commands
 
@@ -103,33 +135,46 @@ step setting holds the lobes within 2 ps (`doc/design_notes.rst`, "Time-step set
 | `make pulser` | main job: the pulser bench at one corner (`CORNER=typ` by default) through `signoff sim`, printing its figures and plotting the doublet to `build/sim/pulser/typ/doublet.png` |
 | `make check` | `make deps`, then `make rtl` and `make test` |
 | `make deps` | installs numpy, scipy, pytest and matplotlib with pip into the interpreter that `PYTHON` names (default `python3`) |
-| `make test` | the tests of the measurement code (pytest); it installs nothing |
+| `make test` | runs the tests of the measurement code, the logic and the scripts (pytest) and installs nothing |
+| `make layout` | draws the core from the kit's PCells into `build/layout/core.gds` (with `$PYTHON_EXE`, which has the klayout module), for `signoff/core.toml`, and writes its extraction with merged fingers to `build/layout/core_pex.spice` for `signoff/lompulse.toml` |
+| `make logic` | runs the kit's OpenROAD flow on the switched part of trim_ctrl into `build/flow` (`flow/run.sh`) and writes its netlist as kit-cell SPICE to `build/logic/trim_ctrl.sp` for the powerdown bench |
+| `make model` | the model bench at the four locked corners into `build/sim/model`, then the model's records (`doc/model_*.png` and `.csv`) |
+| `make plots` | the datasheet plots in `doc/` from the pulser waveforms of a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/lompulse/spec`), each naming `RUN_NAME` |
 | `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`) |
 | `make crossed` | every block bench at fast_low, slow_high and slow_cold, with the figures in `build/crossed/crossed-DATE.txt` |
-| `make layout` | draws the core from the kit's PCells into `build/layout/core.gds` (with `$PYTHON_EXE`, which has the klayout module), for `signoff/core.toml`, and writes its extraction with merged fingers to `build/layout/core_pex.spice` for `signoff/lompulse.toml` |
 | `make drift` | the lobes at code 16 with VDD stepped by 5 % at each locked corner, for the error budget |
 | `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of its rows |
 
 `make pulser CORNER=fast_hot` runs the main job at another corner. The run folder, with the deck,
 its log, the waveform `pulser.raw` and the schedule, is `build/sim/pulser/CORNER/spec/pulser/CORNER`.
-The pulser bench holds one whole search after an aborted one, and takes about 40 minutes at typ on
-one core (run D), because a search runs the ring for about 3.2 us at trtol 1 with the logic
-cosimulated.
-`make check` takes under a minute once the packages are installed.
+The pulser deck starts in a 100 us power-down, wakes, aborts one search with a PD pulse and runs
+one whole search before its three armed triggers. It takes about 62 minutes at typ on one core (run E).
+`make check` takes under a minute once the packages are installed. `make layout` must run before
+any bench that simulates the core, and `make logic` before the powerdown bench.
 
 ## Sign-off
 
 `signoff` is a required tool. It is installed on the project's machines and is not part of this
 repository. `signoff run signoff/lompulse.toml` runs every bench of the configuration at its
 corners, with the mismatch samples where a row asks for them, and holds each figure to the locked
-limits in `signoff/lompulse.limits.toml`, a copy of the specification's. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`. CI (`.ci/run`) builds the logic, runs the tests and then `signoff
-run` on each configuration, and prints the pending list.
+limits in `signoff/lompulse.limits.toml`, a copy of the specification's. `signoff run
+signoff/core.toml` checks the drawn core (DRC, LVS, extraction) and its own row. The last line of
+each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something failed that is not.
+CI (`.ci/run`) builds the layout and the logic, runs the tests and then `signoff run` on each
+configuration, and prints the pending list.
+
+In run E, `signoff run signoff/core.toml` ended with `SIGNOFF PASS core: 6 passed; not
+applicable: lef, rebuilt, goals`, and `signoff run signoff/lompulse.toml` with `SIGNOFF FAIL
+lompulse (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals`. The spec check failed because the pulser rows had no value at
+slow_cold and slow_hot. `.ci/run` exited with 1.
 
 ## Requirements
 
 ngspice 45 with the Icarus bridge (`ivlng`), Icarus Verilog, the ihp-sg13g2 PDK under `$PDK_ROOT`,
+KLayout's Python module in the interpreter that `$PYTHON_EXE` names, OpenROAD-flow-scripts under
+`$FLOW_HOME` (the folder that holds its flow Makefile) with its `yosys` and `openroad` on the path,
 Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`. `make deps` installs the Python
 packages without a user folder or pip cache, so it works with an empty HOME, and `make test` then
 runs without network access.
@@ -138,11 +183,13 @@ runs without network access.
 
 | Folder | Contents |
 |---|---|
-| `cells` | one SPICE subcircuit a block, and the core and pulser levels |
-| `rtl` | `trim_ctrl.sv` and its cosimulation top |
-| `benches` | the ngspice decks of the sign-off benches, and `blocks` for the block benches |
-| `measurements` | figures from the decks' waveforms (lobes, doublets, band energy, trim error) |
-| `tests` | tests of the measurements, with their inputs in `tests/cases` |
+| `cells` | one SPICE subcircuit a block, logic_power, and the core and pulser levels |
+| `rtl` | `trim_ctrl.sv`, its cosimulation top, and the gate-level twin of logic_power for the logic bench |
+| `flow` | the OpenROAD flow script of the switched trim logic, its configuration and constraints, and the writer of its netlist as kit-cell SPICE |
+| `model` | the real-number SystemVerilog model of the pulser, its ring and its Icarus bench |
+| `benches` | the ngspice decks of the sign-off benches, `blocks` for the block benches, `logic` for the logic bench and the reset test, and `model` for the model bench's deck |
+| `measurements` | figures from the decks' waveforms (lobes, doublets, band energy, trim error, common mode) and the model bench |
+| `tests` | tests of the measurements, the logic and the scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `layout` | the KLayout script that draws the core, the finger merge of its extraction, its plot script and the core's own deck |
-| `doc` | design review, design notes, error budget, crossed corners and the layout plot |
+| `doc` | datasheet, model, design review, design notes, error budget, crossed corners, their plots and the plot script |
 | `signoff` | the sign-off configurations (the pulser, and the drawn core), the locked limits and the pending list |
