@@ -2,7 +2,7 @@ CORNER ?= typ
 PYTHON ?= python3
 CONFIG := signoff/lompulse.toml
 BLOCK_CONFIG := benches/blocks/blocks.toml
-RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
+RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv rtl/trim_cosim_macro.sv
 BLOCKS = $(shell awk -F'"' '/^\[\[/ { section = $$0 } section == "[[bench]]" && /^name *=/ { print $$2 }' $(BLOCK_CONFIG))
 CROSSED := fast_low,slow_high,slow_cold
 RUN := build/sim
@@ -18,11 +18,15 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
 	  numpy scipy pytest matplotlib
 
-rtl: build/rtl/trim_cosim.vvp
+rtl: build/rtl/trim_cosim.vvp build/rtl/trim_cosim_macro.vvp
 
-build/rtl/trim_cosim.vvp: $(RTL)
+build/rtl/trim_cosim.vvp: rtl/trim_ctrl.sv rtl/trim_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $(RTL)
+	iverilog -g2012 -Wall -s trim_cosim -o $@ $^
+
+build/rtl/trim_cosim_macro.vvp: rtl/trim_ctrl.sv rtl/trim_cosim_macro.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s trim_cosim_macro -o $@ $^
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

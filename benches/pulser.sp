@@ -41,26 +41,22 @@ rrst rst_source rst_n 50
 vclock clock_source 0 pulse(0 {vdd} {t_wake-1u+10n} 200p 200p 24.8n 50n)
 rclock clock_source clk 50
 
-* the switched trim logic in icarus on its virtual supply
-xswitched clk pd clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
-+ vdd_sw 0 bench_switched
+* the trim logic in icarus, logic_power's function included
+xlogic clk rst_n pd ring c4 c3 c2 c1 c0 ring_en tx_en ready trim_ok vdd 0 bench_logic
 
 * the macro and its antenna
-xp trig pd rst_n clk iref outp outn ready trim_ok vdd 0 vdd_sw clk_sw rst_sw_n ring
-+ sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok pulser
-xpads ready trim_ok 0 bench_status_pads
+xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 transmitter
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 xtrtol=1
-.save v(outp) v(outn) v(xp.xtx.xcore.b) v(clk) v(xp.ring_en) v(ready) v(trim_ok) v(xp.code4) v(xp.code3) v(xp.code2) v(xp.code1) v(xp.code0) v(iref)
+.save v(outp) v(outn) v(xp.xcore.b) v(clk) v(ring_en) v(ready) v(trim_ok) v(c4) v(c3) v(c2) v(c1) v(c0) v(iref)
 
 .control
 tran 5p 115.55u 0 20n
-let ring = v(xp.xtx.xcore.b)
-let ring_en = v(xp.ring_en)
-let code = (16*v(xp.code4) + 8*v(xp.code3) + 4*v(xp.code2) + 2*v(xp.code1) + v(xp.code0)) / vdd
+let ring = v(xp.xcore.b)
+let code = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd
 set filetype=binary
-write pulser.raw v(outp) v(outn) ring v(clk) ring_en v(ready) code
+write pulser.raw v(outp) v(outn) ring v(clk) v(ring_en) v(ready) code
 echo "fire $&t_fire1 $&t_fire2 $&t_fire3" > schedule.txt
 echo "vdd $&vdd" >> schedule.txt
 meas tran iref_pin_max max v(iref) from=102.5u to=114.4u

@@ -395,18 +395,23 @@ Cost of logic_power in transistors
    pulser bench, which now starts in a 30 us power-down with TRIG held high across the wake, so
    a sign-off run holds one search fewer. The benches still run over their time aims.
 
-Time step lost on the gated clock
-   With logic_power's AND gate feeding the clock bridge of the cosimulated logic, the pulser deck
-   stopped at slow_cold and slow_hot with a too-small time step (2.5e-20 s, an eighth of the
-   smallest step that a 20 ns maximum step allows) on a clock edge during a settling wait, 1.7
-   and 5.0 us after the wake, with no node named, while typ and fast_hot ran through (clean-clone
-   run of 2026-12-21 from 02:32 UTC). A 10 ps delay in the bridges or in the cosimulation, a kit
-   buffer ahead of the bridge, a clock shifted by 0.37 ns and 100 Newton iterations a time point
-   each stopped the same way, and a 30 us power-down in place of 100 us stopped later in the
-   search (40.9 us). The cause was not traced. Fix: the bridge takes the CLK pin and PD, as the
-   decks of release 0.2 did, and the cosimulation top gates the clock with PD as the AND gate
-   does. The AND gate and the synchronizer stay in transistors and still release the switched
-   domain's reset.
+Time step lost at the slow corners with logic_power in transistors
+   With logic_power's kit cells between CLK and the cosimulated logic, the pulser deck stopped at
+   slow_cold and slow_hot with a too-small time step (2.5e-20 s, an eighth of the smallest step
+   that a 20 ns maximum step allows) on a clock edge during a settling wait, with no node named,
+   while typ and fast_hot ran through (clean-clone run of 2026-12-21 from 02:32 UTC: 101.66 us at
+   slow_cold and 104.96 us at slow_hot). A 10 ps delay in the bridges or in the cosimulation, a
+   kit buffer ahead of the clock bridge, a clock shifted by 0.37 ns, 100 Newton iterations a time
+   point and a 30 us power-down in place of 100 us each stopped the same way or later in the
+   search, and feeding the clock bridge from the CLK pin and PD stopped at 106.16 us at slow_cold
+   (clean-clone run from 03:51 UTC). The stops fall about one clock edge in 50 to 250 at
+   slow_cold, on edges that switch only logic_power's clock gate and synchronizer. The powerdown
+   deck stopped the same way at fast_hot on a clock edge with the switched netlist awake (see
+   below). The cause was not traced. Fix for now: the pulser deck runs logic_power's function in
+   the cosimulation (``rtl/trim_cosim_macro.sv``), as release 0.2 ran the whole trim logic there,
+   and ran through the first stop point at slow_cold. The power deck (typ only) keeps logic_power
+   in transistors, and the powerdown deck holds logic_power and the flow's netlist in transistors.
+   Open.
 
 Kit cells of the switched netlist
    signoff writes the kit cells that the deck and the listed cells name, so the flow's netlist
