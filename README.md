@@ -36,7 +36,7 @@ core.
 ## Results
 
 The table gives the figures of run G, the `.ci/run` of commit 26bd542 in a clean clone with an
-empty HOME (2026-12-21, from 04:19 UTC). The pulser, power, powerdown and imbalance benches run
+empty HOME (2026-12-21, 04:19:41 to 05:37:34 UTC, 78 minutes). The pulser, power, powerdown and imbalance benches run
 the whole pulser at transistor level in ngspice with the extracted core (both delay lines, the
 selects, the arm latch, the ring buffer, the glitch generator and the H-bridge, drawn and
 extracted with capacitance only). The trigger buffer and the bias bank are not drawn and run as
@@ -104,7 +104,7 @@ run folder's files.
 | Bench | Corners | Time a run | CPU |
 |---|---|---|---|
 | pulser | typ, slow_cold, slow_hot, fast_hot | 47.3, 30.1, 29.6, 56.0 min | 163 min |
-| power | typ | @POWER@ min | @POWER@ min |
+| power | typ | 68.8 min | 68.8 min |
 | imbalance | typ, 30 mismatch samples | about 11 s | about 6 min |
 | powerdown | fast_hot, slow_hot | about 2 min | about 4 min |
 | model | typ, slow_cold, slow_hot, fast_hot | about 1 min | about 5 min |
@@ -157,7 +157,12 @@ that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something fail
 CI (`.ci/run`) builds the layout and the logic, runs the tests and then `signoff run` on each
 configuration, and prints the pending list.
 
-@VERDICT@
+In run G (2026-12-21, 04:19:41 to 05:37:34 UTC), `signoff run signoff/core.toml` ended with
+`SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run
+signoff/lompulse.toml` with `SIGNOFF OPEN lompulse (not signed off): 2 passed; open: spec; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 17 of 18 rows,
+and the one failing row, trim_search at the slow corners, is in `signoff/pending`. Its three
+planted faults were caught. `.ci/run` exited with 0 after 137 tests passed.
 
 ## Requirements
 
