@@ -68,14 +68,14 @@ three widths or half periods. The other parameters come from the code 16 run. Th
 the model's own search, fires two triggers and runs the extracted core at the model's code. It
 prints ``lobe_error_pct``, the worse lobe of the model against the extracted core, with every
 parameter. The table below holds the parameters that the model bench fitted at the four locked
-corners in run E, the ``.ci/run`` of commit 30a2dd0 in a clean clone (2026-12-21). The model's
+corners in run G, the ``.ci/run`` of commit 26bd542 in a clean clone (2026-12-21). The model's
 lobes against the extracted core at each corner, and its power at 1 MHz, are given in the
 datasheet ("Model").
 
 Note that the schematic cells are not used for the parameters. With their estimated wire loads
 they give lobes of 574 and 569 ps at typ and code 16, against 512 and 511 ps on the extraction.
 
-.. list-table:: Parameters of the model bench in run E
+.. list-table:: Parameters of the model bench in run G
    :header-rows: 1
 
    * - Parameter
@@ -153,7 +153,7 @@ Records
 ``python3 -m measurements.model_records``, which writes the records below into ``doc/``. Each plot
 and file names the runs its parameters came from. The records in ``doc/`` were made from model
 bench runs of 2026-12-21, 01:34 to 01:38 UTC, at an earlier commit with the same circuit and
-model, not from run E. Their parameters and lobes agree with run E's to every digit of the table
+model, not from run G. Their parameters and lobes agree with run G's to every digit of the table
 above.
 
 .. list-table::
@@ -176,5 +176,5 @@ above.
 
 The train's spectrum is taken over whole periods from the first trigger, so its lines fall on the
 1 MHz bins. The transistor figures at typ for comparison are 84.2 % in band (pulser bench) and
-25.49 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both from run
-E.
+25.49 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both
+from run G.
