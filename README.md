@@ -90,8 +90,7 @@ the extracted core alone at a fixed bias. The three planted faults of `signoff/l
 `signoff/core.toml` (rail_strap_short) were each caught in run G.
 
 The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
-E's pulser waveforms at typ and fast_hot (logic_power then in transistors), by `doc/plots.py` with
-`--corners typ fast_hot`. The datasheet (`doc/datasheet.rst`) gives the operation, timing and
+G's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation, timing and
 budgets. The drawn core (243.8 by 56.7 um) is in `doc/core_layout.png`, plotted from the built
 GDS by `layout/plot.py`.
 
