@@ -44,6 +44,20 @@ def searches(time, ring_enable, ready, level):
     return found
 
 
+def doublet_figures(time, differential, fires):
+    """Doublet score, then lobes, swing and band energy of every doublet."""
+    score, doublets = doublet.count_doublets(time, differential, fires, TRIGGER_WINDOW_S)
+    result = [("doublets", score)]
+    for positive, negative in doublets:
+        start, stop = positive.start - 1e-9, negative.end + 2e-9
+        result.append(("lobe_pos_ps", positive.width * 1e12))
+        result.append(("lobe_neg_ps", negative.width * 1e12))
+        result.append(("vpp_mv", doublet.peak_to_peak(time, differential, start, stop) * 1e3))
+        result.append(("band_energy_pct",
+                       doublet.band_energy_fraction(time, differential, start, stop) * 100))
+    return result
+
+
 def figures(waves, schedule, target):
     missing = [name for name in REQUIRED if name not in waves]
     if missing:
@@ -52,19 +66,7 @@ def figures(waves, schedule, target):
     vdd = schedule["vdd"][0]
     level = vdd / 2
     differential = waves["v(outp)"] - waves["v(outn)"]
-    result = []
-
-    score, doublets = doublet.count_doublets(time, differential, schedule["fire"],
-                                             TRIGGER_WINDOW_S)
-    result.append(("doublets", score))
-    for group in doublets:
-        positive, negative = group
-        start, stop = positive.start - 1e-9, negative.end + 2e-9
-        result.append(("lobe_pos_ps", positive.width * 1e12))
-        result.append(("lobe_neg_ps", negative.width * 1e12))
-        result.append(("vpp_mv", doublet.peak_to_peak(time, differential, start, stop) * 1e3))
-        result.append(("band_energy_pct",
-                       doublet.band_energy_fraction(time, differential, start, stop) * 100))
+    result = doublet_figures(time, differential, schedule["fire"])
 
     # a record with no completed search reads as degenerate rather than printing nothing
     clock_edges = crossings(time, waves["v(clk)"], level, +1)
