@@ -10,7 +10,7 @@ RUN := build/sim
 # matplotlib needs a writable configuration folder, and HOME may be empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all deps rtl test check pulser blocks crossed drift model signoff plots clean logic
+.PHONY: all deps rtl test check doublet pulser blocks crossed drift model signoff plots clean logic
 
 all: rtl
 
@@ -33,20 +33,30 @@ test: rtl
 
 check: deps rtl test
 
-# the run folder is $(RUN)/pulser/$(CORNER)/spec/pulser/$(CORNER)
-pulser: rtl
+# every bench target builds the layout and the cosimulation it simulates; a deck that never
+# instantiates d_cosim still reads the models of benches/fixtures.inc, which name the logic's build
+
+# the macro at the typical search's code with one trigger, in a few minutes
+# (run folder $(RUN)/doublet/$(CORNER)/spec/doublet/$(CORNER))
+doublet: deps rtl layout
+	signoff sim $(CONFIG) doublet --corner $(CORNER) -j 1 --out $(RUN)/doublet/$(CORNER)
+	$(PYTHON) -m measurements.single --dir $(RUN)/doublet/$(CORNER)/spec/doublet/$(CORNER) \
+	  --plot $(RUN)/doublet/$(CORNER)/doublet.png
+
+# the whole pulser with its searches (run folder $(RUN)/pulser/$(CORNER)/spec/pulser/$(CORNER))
+pulser: rtl layout
 	signoff sim $(CONFIG) pulser --corner $(CORNER) -j 1 --out $(RUN)/pulser/$(CORNER)
 	$(PYTHON) -m measurements.pulser --dir $(RUN)/pulser/$(CORNER)/spec/pulser/$(CORNER) \
 	  --plot $(RUN)/pulser/$(CORNER)/doublet.png
 
-blocks:
+blocks: rtl layout
 	for block in $(BLOCKS); do \
 	  signoff sim $(BLOCK_CONFIG) $$block --corner $(CORNER) -j 1 \
 	    --out $(RUN)/blocks/$$block/$(CORNER) || exit 1; \
 	done
 
 # every block bench at the crossed corners and slow_cold, with the figures in one dated file
-crossed:
+crossed: rtl layout
 	mkdir -p build/crossed
 	status=0; result=build/crossed/crossed-$$(date -u +%Y-%m-%d).txt; \
 	echo "block benches at $(CROSSED), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > $$result; \
@@ -57,8 +67,8 @@ crossed:
 	done; \
 	echo "written $$result"; exit $$status
 
-# lobes at code 16 with VDD stepped by 5 % inside the supply range, at each locked corner
-drift:
+# lobes at code 12 with VDD stepped by 5 % inside the supply range, at each locked corner
+drift: rtl layout
 	mkdir -p build/drift
 	rm -f build/drift/drift.txt
 	for step in typ:1.14,1.2,1.26 slow_cold:1.08,1.134 slow_hot:1.08,1.134 fast_hot:1.254,1.32; do \
@@ -71,13 +81,13 @@ drift:
 # model bench at every locked corner, then the model's records and the lobe plot in doc/
 MODEL_CORNERS := typ slow_cold slow_hot fast_hot
 
-model:
+model: rtl layout
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUN)/model/$$corner || exit 1; \
 	done
 	$(PYTHON) -m measurements.model_records --runs $(RUN)/model --out doc
 
-signoff: rtl
+signoff: rtl layout logic
 	signoff run $(CONFIG)
 
 # datasheet plots from the pulser waveforms of a sign-off run, each plot naming the run
@@ -97,12 +107,20 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout
 
-layout: build/layout/core_pex.spice
+layout: build/layout/core_pex.spice build/layout/core_fingers.spice
 
 # the extraction that signoff/lompulse.toml simulates: Magic's, with the fingers of each device merged
 build/layout/core_pex.spice: build/layout/core.gds $(patsubst cells/%,build/layout/cells/%,$(LAYOUT_CELLS)) layout/merge.py
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+
+# the imbalance bench's core: the same extraction with every finger its own device, because m
+# copies share one width and length mismatch draw
+CORE_BLOCKS := xline1_ xline2_ xglitch_ xbridge_ xarm_ xring_ xdsel_ xdring_
+
+build/layout/core_fingers.spice: build/layout/core_pex.spice layout/merge.py
+	$(PYTHON) layout/merge.py $(addprefix --keep ,$(CORE_BLOCKS)) --name core_fingers \
+	  build/extracted/core.spice $@
 
 build/layout/core.gds: layout/core.py $(LAYOUT_CELLS)
 	mkdir -p $(dir $@)

@@ -1,7 +1,9 @@
 imbalance: lobe areas of the pulser at a fixed code, for the mismatch samples
-.include cells/core.sp
-.include cells/pulser.sp
 .include benches/fixtures.inc
+
+* the extracted core with every finger as its own device, because m copies share one width and
+* length mismatch draw (make layout)
+.include $ROOT/build/layout/core_fingers.spice
 
 .param t_fire1=2u t_fire2=3u
 .csparam vdd={vdd}
@@ -20,11 +22,12 @@ rtrigger trigger_source trig 50
 vpd pd_source 0 0
 rpd pd_source pd 50
 
-* code 16, armed, ring off, through the kit buffers that the logic drives them with
+* code 12, where the typical search of run G ended, armed and ring off, through the kit buffers
+* that the logic drives them with
 vhigh high 0 pwl(0 0 200n {vdd})
-xb4 c4 high vdd 0 sg13g2_buf_1
-xb3 c3 0 vdd 0 sg13g2_buf_1
-xb2 c2 0 vdd 0 sg13g2_buf_1
+xb4 c4 0 vdd 0 sg13g2_buf_1
+xb3 c3 high vdd 0 sg13g2_buf_1
+xb2 c2 high vdd 0 sg13g2_buf_1
 xb1 c1 0 vdd 0 sg13g2_buf_1
 xb0 c0 0 vdd 0 sg13g2_buf_1
 xbring ring_en 0 vdd 0 sg13g2_buf_1
@@ -32,16 +35,25 @@ xbtx tx_en high vdd 0 sg13g2_buf_1
 xbin ring_in ring vdd 0 sg13g2_buf_1
 cring ring_in 0 20f
 
-xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 transmitter
+* the transmitter of cells/pulser.sp with core_fingers in place of the core
+xtrig trig a_in vdd 0 trig_buf
+xbias iref c4 c3 c2 c1 c0 pd vbn vbp vdd 0 bias_bank
+xcore a_in tx_en ring_en vbn vbp pd ring outp outn vdd 0 core_fingers
 xantenna outp outn 0 bench_antenna
 
+* wire loads (estimate), as in the transmitter
+cw_a_in a_in 0 10f
+cw_vbn vbn 0 30f
+cw_vbp vbp 0 30f
+
 .option reltol=1e-3 trtol=1
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xcore.p) v(xcore.n)
 
 .control
 tran 5p 3.02u 0 20n
 set filetype=binary
-write imbalance.raw v(outp) v(outn)
+write imbalance.raw v(outp) v(outn) v(xcore.p) v(xcore.n)
 echo "fire $&t_fire1 $&t_fire2" > schedule.txt
+echo "vdd $&vdd" >> schedule.txt
 .endc
 .end

@@ -7,8 +7,13 @@ and perimeters, so the totals stay the same and the kit's mismatch model, which 
 still sees the whole gate area. Devices whose four terminals sit on one net carry no current and
 are dropped. Capacitors and every other line pass unchanged.
 
-usage: merge.py EXTRACTED MERGED
+A device with a terminal on a net that starts with a --keep prefix is written as extracted, so
+each of its fingers draws its own width and length mismatch, which m copies would share.
+--name writes the subcircuit under another name with the same ports.
+
+usage: merge.py [--keep PREFIX]... [--name SUBCKT] EXTRACTED MERGED
 """
+import argparse
 import re
 import sys
 
@@ -42,7 +47,7 @@ def device(line):
     return fields[0], fields[1:5], fields[5], parameters
 
 
-def merge(lines):
+def merge(lines, keep=()):
     merged = {}
     out = []
     for line in lines:
@@ -55,7 +60,12 @@ def merge(lines):
             raise NetlistError(f"{name}: no w or l")
         if "m" in parameters or value(parameters.get("ng", "1")) != 1:
             raise NetlistError(f"{name}: already merged")
+        for field in SUMMED:
+            value(parameters.get(field, "0"))
         if len({drain, gate, source, bulk}) == 1:
+            continue
+        if any(net.startswith(prefix) for net in (drain, gate, source, bulk) for prefix in keep):
+            out.append(line.rstrip("\n"))
             continue
         if source < drain:
             drain, source = source, drain
@@ -88,20 +98,46 @@ def merge(lines):
     return text
 
 
+def check_prefixes(lines, keep):
+    nets = {net for found in map(device, lines) if found for net in found[1]}
+    for prefix in keep:
+        if not any(net.startswith(prefix) for net in nets):
+            raise NetlistError(f"no device on a net that starts with {prefix!r}")
+
+
+def rename(lines, name):
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1:
+        raise NetlistError(f"{len(heads)} subcircuits and {len(ends)} ends; can rename only one")
+    head = lines[heads[0]].split()
+    if len(head) < 2:
+        raise NetlistError("subcircuit without a name")
+    lines[heads[0]] = " ".join([head[0], name] + head[2:])
+    lines[ends[0]] = f".ends {name}"
+    return lines
+
+
 def main(argv):
-    if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="merge.py", description=__doc__.splitlines()[0])
+    parser.add_argument("--keep", action="append", default=[], metavar="PREFIX")
+    parser.add_argument("--name", metavar="SUBCKT")
+    parser.add_argument("extracted")
+    parser.add_argument("merged")
+    args = parser.parse_args(argv[1:])
     try:
-        with open(argv[1]) as source:
+        with open(args.extracted) as source:
             lines = source.readlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
-            raise NetlistError(f"{argv[1]}: no subcircuit")
-        text = merge(lines)
+            raise NetlistError(f"{args.extracted}: no subcircuit")
+        check_prefixes(lines, args.keep)
+        text = merge(lines, args.keep)
+        if args.name:
+            text = rename(text, args.name)
     except (OSError, NetlistError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
-    with open(argv[2], "w") as target:
+    with open(args.merged, "w") as target:
         target.write("\n".join(text) + "\n")
     return 0
 

@@ -8,13 +8,30 @@ import pathlib
 import sys
 
 from measurements import doublet
-from measurements.waveform import WaveformError, read_raw, read_schedule
+from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
 
 TRIGGER_WINDOW_S = 5e-9
+SETTLE_S = 1e-9
+REQUIRED = ("time", "v(outp)", "v(outn)", "v(xcore.p)", "v(xcore.n)")
 
 
-def figures(waves, fires):
-    for name in ("time", "v(outp)", "v(outn)"):
+def lobe_gap(time, positive, negative, start, stop, level):
+    """Time from P falling to N rising through level; negative when the two overlap."""
+    inside = (time >= start) & (time <= stop)
+    time = time[inside]
+    edges = {}
+    for name, wave in (("P", positive[inside]), ("N", negative[inside])):
+        rises, falls = crossings(time, wave, level, +1), crossings(time, wave, level, -1)
+        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise doublet.MeasurementError(
+                f"{name} does not pulse high once between {start * 1e9:.3f} and {stop * 1e9:.3f} ns"
+                f" ({len(rises)} rising and {len(falls)} falling edges)")
+        edges[name] = rises[0], falls[0]
+    return edges["N"][0] - edges["P"][1]
+
+
+def figures(waves, fires, vdd):
+    for name in REQUIRED:
         if name not in waves:
             raise WaveformError(f"waveform lacks {name}")
     time = waves["time"]
@@ -24,12 +41,15 @@ def figures(waves, fires):
         raise doublet.MeasurementError(
             f"{score} clean doublets for {len(fires)} triggers; the areas are not comparable")
     result = [("doublets", score)]
-    for group in doublets:
+    for fire, group in zip(fires, doublets):
         positive, negative = group
+        gap = lobe_gap(time, waves["v(xcore.p)"], waves["v(xcore.n)"], fire,
+                       negative.end + SETTLE_S, vdd / 2)
         result.append(("area_imbalance_pct", doublet.area_imbalance(group) * 100))
         result.append(("lobe_pos_ps", positive.width * 1e12))
         result.append(("lobe_neg_ps", negative.width * 1e12))
         result.append(("width_difference_ps", (negative.width - positive.width) * 1e12))
+        result.append(("lobe_gap_ps", gap * 1e12))
     return result
 
 
@@ -39,8 +59,8 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     try:
-        fires = read_schedule(folder / "schedule.txt", ("fire",))["fire"]
-        values = figures(read_raw(folder / "imbalance.raw"), fires)
+        schedule = read_schedule(folder / "schedule.txt", ("fire", "vdd"))
+        values = figures(read_raw(folder / "imbalance.raw"), schedule["fire"], schedule["vdd"][0])
     except (WaveformError, doublet.MeasurementError) as error:
         print(f"imbalance: {error}", file=sys.stderr)
         return 1

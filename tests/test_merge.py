@@ -69,3 +69,50 @@ def test_missing_or_empty_input_fails(tmp_path):
         result = subprocess.run([sys.executable, str(ROOT / "layout" / "merge.py"), str(source),
                                  str(tmp_path / "out.spice")], capture_output=True, text=True)
         assert result.returncode == 1
+
+
+def run_merge(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "merge.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_line_devices_stay_apart_under_a_new_name(tmp_path):
+    target = tmp_path / "core_lines.spice"
+    result = run_merge("--keep", "xline1_", "--keep", "xline2_", "--name", "core_lines",
+                       CASES / "merge_lines.spice", target)
+    assert result.returncode == 0, result.stderr
+    source = (CASES / "merge_lines.spice").read_text().splitlines()
+    lines = target.read_text().splitlines()
+    assert lines[1] == ".subckt core_lines A_IN OUT VBN VDD VSS"
+    assert lines[-1] == ".ends core_lines"
+    for line in source[2:5]:
+        assert line in lines
+    found = devices(lines)
+    assert sorted(found) == ["X0", "X1", "X2", "X3", "X5"]
+    # the prefix is a prefix, not a family: line 3 merges
+    assert found["X3"][2]["m"] == "2" and found["X5"][2]["m"] == "2"
+    assert "C0 xline1_s1n VSS 1.2f" in lines
+
+
+def test_without_keep_the_line_fingers_merge(tmp_path):
+    target = tmp_path / "core_pex.spice"
+    assert run_merge(CASES / "merge_lines.spice", target).returncode == 0
+    lines = target.read_text().splitlines()
+    found = devices(lines)
+    assert found["X0"][2]["m"] == "2" and "X1" not in found
+    assert lines[1].startswith(".subckt core ") and lines[-1] == ".ends core"
+
+
+def test_garbled_kept_device_fails(tmp_path):
+    result = run_merge("--keep", "xline1_", "--name", "core_lines",
+                       CASES / "merge_lines_garbled.spice", tmp_path / "out.spice")
+    assert result.returncode == 1
+    assert "unreadable" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_prefix_on_no_net_fails(tmp_path):
+    result = run_merge("--keep", "xline_", CASES / "merge_lines.spice", tmp_path / "out.spice")
+    assert result.returncode == 1
+    assert "xline_" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
