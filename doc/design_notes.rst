@@ -166,6 +166,52 @@ Mismatch on the extracted core
    part of the difference between them can be sampling.
    The worst area imbalance is 3.65 %, against the 10 % limit. Open (``line_mismatch``).
 
+Line mismatch on the merged extraction
+   ``layout/merge.py`` folds the fingers of each device into one instance with m, and the kit
+   draws the width and length mismatch once an instance, so the merged extraction overstated the
+   lobe difference. Fix: ``make layout`` also writes ``build/layout/core_fingers.spice``, the same
+   extraction with every finger its own device, and the imbalance testbench instantiates it
+   beside the trigger buffer and the bias bank, with the transmitter's estimated wire loads. The
+   long benches keep the merged netlist, because they draw no mismatch. Over 30 fixed-seed
+   samples at typ and code 12 the lobe difference has these standard deviations (2026-12-21):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Sigma, ps
+        - 3 sigma, ps
+        - Worst area imbalance, %
+        - Gap P to N, ps
+      * - every finger its own device (the bench's, 09:35 UTC)
+        - 10.9
+        - 32.6
+        - 2.94
+        - 180.7 to 199.6
+      * - delay lines unmerged, the rest merged (08:47 UTC)
+        - 13.9
+        - 41.8
+        - 3.78
+        - 183.9 to 201.4
+      * - merged (08:53 UTC)
+        - 15.8
+        - 47.5
+        - 3.58
+        - 185.0 to 199.9
+      * - schematic with estimated wire loads (09:05 UTC)
+        - 9.6
+        - 28.8
+        - 2.99
+        - 169.4 to 190.6
+
+   With only the lines unmerged the merged H-bridge fingers still shared their draws, and a run
+   with the lines and the bridge unmerged gave 7.7 ps, so every finger is kept apart. The
+   netlists do not assign the random draws to devices in the same order, and 30 samples know a
+   sigma only to about 13 %. The 32.6 ps at 3 sigma is still over the 25 ps that the starvers
+   are sized for. Open (``line_mismatch``). Under ``--schematic`` the deck keeps its include of
+   the extraction, so the schematic figure came from a copy of the deck that instantiates the
+   core.
+
 Trigger buffer
 --------------
 
@@ -429,6 +475,18 @@ Switched domain at power-down
    up with VDD, in reset with CLK stopped, PD rises at 0.5 us, and CLK runs only for the last
    0.5 us, which holds the two periods of the average. The deck then takes 106 s at fast_hot and
    reads 783.7 nA, against 780.6 nA with the 17-minute schedule.
+
+Power bench with the switched outputs held
+   The power bench ran a whole search before its average, 69 CPU minutes in run G, although the
+   cosimulated domain draws no simulated current and the search only raised READY. Fix: kit
+   buffers on the switched supply hold CODE at 12 (where the typical search ended in run G),
+   TX_EN, READY and TRIM_OK high and RING_EN low (``bench_held_logic``), logic_power stays in
+   transistors, and the triggers start after the logic's 37-cycle wake wait. VBN and VBP read the
+   same to 7 digits at the start of the average and before its second trigger. At typ the bench
+   reads 25.49 uW in 2 minutes (2026-12-21, 08:37 UTC). It counts the doublets in the two
+   averaged periods, and row power_doublets holds that count at 2, so a fixture that left TX_EN
+   low would fail. The held code must follow the typical pulser run whenever the bank or the
+   line changes.
 
 Layout
 ------

@@ -341,5 +341,130 @@ and the test or run that covers it.
        at slow_cold, and ``doc/crossed_corners.rst`` records the run. The line's rise against
        fall at slow_high (2.39 %), the bank's step at fast_low (4.56 %), the glitch generator's
        width error and the trim range at slow_cold fail there and are listed.
-     - ``doc/crossed_corners.rst``; pending (``crossed_line_symmetry``, ``crossed_bank_step``,
+     - ``doc/crossed_corners.rst``; range bench; pending (``line_rise_share`` and
+       ``trim_range_margin``, which replace the rise-to-fall and step rules after V1 and W6,
        ``glitch_width_error``, ``lompulse:spec:trim_search``)
+
+Review of release 0.3
+---------------------
+
+Release 0.3 was read again as a whole, with its clean-clone CI run, the delay_line block bench at
+the four locked and both crossed corners, and an inverter chain at fan-outs of one and four. The
+README's commands were tried on a fresh clone. The changed plan (architecture, "Trim range and
+tracking") was then read by itself, which added W1 to W7. A row whose fix is in the plan but not
+yet in the circuit names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The search ends at code 31 at both slow corners (267.8 and 267.4 counts against 335),
+       because the line's delay that does not follow the bias (F) grows 2.9 times from fast_hot
+       to slow_hot, and the bank spans only 2.04 in current between codes 2 and 29.
+     - serious
+     - In the plan: F cut to 300 ps at the slow corners and 110 ps at the fast ones, a bank
+       placed on each corner's need with a fixed leg near 14 units, and the step bound set on the
+       lobe. The range bench (``benches/blocks/range.sp``) now measures F and the bank current
+       that a 585 ps lobe needs at the locked and crossed corners (``doc/trim_range.rst``). The
+       circuit is not changed yet.
+     - range bench; pulser bench; pending (``lompulse:spec:trim_search``, ``line_fixed_delay``,
+       ``trim_range_margin``)
+   * - V2
+     - The ring's half period holds the input select and the lobe does not, so a common ring
+       target moves the lobe by the select's spread over the corners (about 120 ps).
+     - serious
+     - In the plan: the lobe after the search less the ring's half period held within +/- 20 ps
+       of its typical value. The range bench prints that difference at codes 2 and 29 and at the
+       code each corner needs. The select is not changed yet.
+     - range bench; pulser bench; pending (``lobe_tracking``)
+   * - V3
+     - ``make pulser`` stopped at once on a fresh clone, because it did not build the layout it
+       simulates, and ``make blocks`` stopped on the missing cosimulation build. The main job
+       took 47 minutes before its first figure.
+     - serious
+     - Every make target that simulates builds the cosimulation and the layout first. ``make
+       doublet`` runs the macro at code 12 with one trigger and prints the doublet's figures and
+       plot (39 s on a fresh clone, empty HOME, 2026-12-21, 09:36 UTC). ``make pulser`` stays the
+       whole search.
+     - ``make doublet`` and ``make check`` on a fresh clone with an empty HOME; the doublet
+       bench and row doublet_single in every sign-off run
+   * - V4
+     - The power bench spent 69 CPU minutes on a search that adds nothing to its figure, since the
+       cosimulated domain draws no simulated current.
+     - minor
+     - The switched outputs are held at code 12 by kit buffers on the switched supply
+       (``bench_held_logic``), with logic_power in transistors. The bench takes about 2 minutes
+       and reads 25.49 uW at typ (25.5 uW after a search in run G).
+     - power bench; row power_doublets
+   * - V5
+     - The merged extraction overstates the line mismatch, because copies made with m share one
+       width and length draw.
+     - minor
+     - ``make layout`` also writes ``build/layout/core_fingers.spice``, the same extraction with
+       every finger its own device, and the imbalance bench simulates it. Sigma of the lobe
+       difference at typ and code 12: 10.9 ps there, 15.8 ps on the merged extraction, 13.9 ps
+       with only the lines unmerged and 9.6 ps on the schematic (design notes, "Line mismatch
+       on the merged extraction").
+     - imbalance bench; pending (``line_mismatch``)
+   * - V6
+     - The pulser bench holds logic_power's function in the cosimulation, not its kit cells,
+       because with the kit cells the transient stopped at both slow corners.
+     - minor
+     - Not traced yet. The power and powerdown benches hold the kit cells.
+     - pending (``logic_power_in_pulser``)
+   * - W1
+     - With F at 110 ps, a 585 ps lobe at fast_hot needs about 21.8 units against today's fixed
+       leg of 24, so the search would end at code 0 above its target.
+     - serious
+     - In the plan: every locked and crossed corner needs between F0 + 2 and F0 + 29 units, which
+       puts the fixed leg near 14 units. The range bench prints each corner's need.
+     - range bench; pending (``trim_range_margin``)
+   * - W2
+     - The line, the glitch generator and the trigger buffer each kept a bound of their own beside
+       the 20 ps tracking term that claimed to hold them, so the sum reached 493 to 707 ps.
+     - serious
+     - In the plan: the 20 ps split as line +/- 12, glitch generator +/- 5 against its typical
+       width error, and bridge, bias shift and simulator +/- 3, with one edge-rate figure of
+       3 ps. The error budget moves to that table once the changed line is measured.
+     - ``doc/error_budget.rst``; pending (``lobe_tracking``, ``glitch_width_error``)
+   * - W3
+     - A replica of the select on the B branch removes the gap between the lobes, so a mismatch
+       sample with the replica 3 ps slow overlaps P and N.
+     - serious
+     - A matching gate is allowed only behind a gap stage ahead of delay_line2. The imbalance
+       bench prints the gap from P falling to N rising for every sample (180.7 to 199.6 ps over
+       30 samples at typ, 2026-12-21, 09:35 UTC).
+     - imbalance bench (``lobe_gap_ps``); pulser bench's doublet count
+   * - W4
+     - The settling and wake waits were set on the old bank, and a 14-unit fixed leg slows the
+       bias after the 16 to 8 step at fast_hot by up to 1.45 times.
+     - serious
+     - In the plan: both waits measured again at the lowest-current steps on the changed bank
+       and set to 0.1 of a code step. The bank is not changed yet.
+     - settle block bench; pending (``settle_wait``)
+   * - W5
+     - A bank leg that follows VDD narrows the range between the crossed corners and adds to the
+       lobe's supply sensitivity.
+     - serious if used
+     - No such leg is built. A leg that follows process and temperature only remains the last
+       resort of the plan.
+     - range bench at the crossed corners, if such a leg is built
+   * - W6
+     - A switching threshold moved off mid-supply takes from the rising delay what it adds to the
+       falling one, so the ring sees no saving.
+     - minor
+     - Thresholds stay at mid-supply. The rule becomes the rising delay less half the ring
+       period within +/- 6 ps of its typical value, which the range bench prints.
+     - range bench; pending (``line_rise_share``)
+   * - W7
+     - The power bench could pass with no pulses, and its constant code can go stale.
+     - minor
+     - The power bench counts the doublets in its two averaged periods and prints its code.
+       Row power_doublets holds the count at exactly 2.
+     - power bench; row power_doublets
