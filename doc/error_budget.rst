@@ -33,7 +33,9 @@ simulates the extracted core. Other runs are named where they are used.
      - Trimmed to the same target, the lobes are 540.4 to 541.0 ps at typ (code 12) and 583.5 to
        588.2 ps at fast_hot (code 0) in run D. The ring's loop holds the select of delay_line1 and
        the lobe does not, and the select's delay changes with the corner (design notes, "Lobe
-       against ring"). The slow corners end at code 31 and so do not measure the offset. Open.
+       against ring"). The slow corners end at code 31 and so do not measure the offset. On
+       the range bench (schematic, six corners, ``doc/trim_range.rst``) the lobe less half the
+       ring period is -133 ps at typ and -76 to -228 ps over the corners. Open.
    * - bias shift between ring and pulse
      - +/- 6 ps
      - VBN and VBP move by 0.42 to 0.81 % and 0.56 to 0.88 % during one pulse over the corners,
@@ -58,12 +60,13 @@ simulates the extracted core. Other runs are named where they are used.
      - does not close
      - The offset term alone exceeds its bound.
    * - delay_line2 against delay_line1, 3 sigma
-     - +/- 47 ps at 3 sigma
+     - +/- 33 ps at 3 sigma
      - Width of the negative lobe less the positive one over 30 fixed-seed mismatch samples at
-       typ and code 16 on the extracted core (imbalance bench, 2026-12-20, 22:10 UTC): standard
-       deviation 15.6 ps, range -19.7 to +36.7 ps. The schematic gives 9.6 ps (design notes,
-       "Mismatch on the extracted core"). Only the negative lobe moves with it, because the
-       search trims line 1.
+       typ and code 12, on the extraction with every finger its own device (imbalance bench,
+       2026-12-21, 09:35 UTC): standard deviation 10.9 ps, range -26.7 to +27.9 ps. The merged
+       extraction gave 15.8 ps and the schematic 9.6 ps (design notes, "Line mismatch on the
+       merged extraction"). Only the negative lobe moves with it, because the search trims
+       line 1.
 
 The mismatch term is the difference of the two lobes of one doublet, so it also holds the
 systematic difference between the P and N paths of the glitch generator and the bridge.
