@@ -53,14 +53,15 @@ CODE, RING_EN, TX_EN, READY and TRIM_OK, all of them kit cells.
 
 The figures in this datasheet come from run G unless they name another source. Run G is the
 ``.ci/run`` of commit 26bd542 in a clean clone with an empty HOME (2026-12-21, 04:19 to 05:37 UTC).
-Its pulser, power, powerdown and imbalance testbenches simulate the extracted core (capacitance
-only, fingers merged) with the trigger buffer and the bias bank as schematics with estimated wire
+Its pulser, power and powerdown testbenches simulate the extracted core (capacitance only, fingers
+merged), and the imbalance testbench of run H the same extraction with every finger its own
+device, each with the trigger buffer and the bias bank as schematics with estimated wire
 loads, so signoff labels their figures "schematic". The pulser testbench runs logic_power's
 function (clock entry, reset synchronizer and isolation) in the Icarus cosimulation together with
 the whole of trim_ctrl, and kit buffers drive the logic's outputs into the transmitter. It does
 not hold logic_power's kit cells, because with them on the clock its transient stopped with too
 small a time step at both slow corners. This is an open item (see `Unmet`_). The power testbench
-holds logic_power in transistors around the cosimulated switched logic, and the powerdown
+holds logic_power in transistors with the switched outputs held at code 12, and the powerdown
 testbench holds logic_power and the flow's netlist of the switched logic as kit-cell transistors.
 The model bench fits its parameters to the extracted core with kit buffers in place of the logic's
 outputs. The plots of this datasheet, and the figures marked ``make plots``, come from run G's
@@ -301,20 +302,20 @@ Results
      - 31, low
      - 0, high
      - extracted core, logic in d_cosim
-   * - lobe-area imbalance, 30 mismatch samples
+   * - lobe-area imbalance, 30 mismatch samples (run H)
      - at most 10 %
-     - 3.65 worst
+     - 2.94 worst
      -
      -
      -
-     - extracted core
-   * - average power at 1 MHz (uW)
+     - extracted core, every finger its own device
+   * - average power at 1 MHz (uW, run H)
      - at most 60
      - 25.49
      -
      -
      -
-     - extracted core, switched logic in d_cosim
+     - extracted core, logic_power in transistors, switched outputs held at code 12
    * - power-down current (nA)
      - at most 1000, stretch 100 at 85 C
      -
@@ -344,7 +345,8 @@ Results
      - 0.35
      - layout
 
-All figures are from run G. *Extracted core* marks a figure of the whole pulser on the extracted
+The figures are from run G, except the two marked run H, the ``.ci/run`` of commit 0587b64 in
+a clean clone with an empty HOME (2026-12-21, from 10:06 UTC). *Extracted core* marks a figure of the whole pulser on the extracted
 core, *layout* one of the extracted core alone, and *model* one of the real-number model. signoff
 labels the pulser, imbalance and model figures "schematic", because the trigger buffer, the bias
 bank and logic_power are not drawn. At slow_cold and slow_hot the search ends at code 31 with the
@@ -374,15 +376,17 @@ band-energy figure. fast_hot is shown beside typ because it keeps the least ener
 Power
 -----
 
-At 1 MHz and typ the supply pin draws 16.13 uA and the IREF pin 5.11 uA (run G, power
-testbench). The testbench runs its own search after RST_N, which ends at code 12, then sends
-triggers at 1 MHz with CLK still running and averages over two whole periods from 13 to 15 us.
-logic_power is transistors in this testbench, and the switched logic is cosimulated, so its own
-current is not in the figure. That current is the CLK it still receives at its closed clock gate
-after READY (about 0.3 uW by the estimate of the design review, m5) and its leakage. Between
-pulses the bias bank and the reference are the only static load, so the average power falls
-toward that floor at low pulse rates. The model's record of power against pulse rate is under
-`Model`_.
+At 1 MHz and typ the supply pin draws 16.13 uA and the IREF pin 5.11 uA, 25.49 uW in all (run H,
+power testbench). The testbench holds the switched logic's outputs at code 12, where the typical
+search of run G ended, with kit buffers on the virtual supply, and keeps logic_power in
+transistors. The triggers start after the logic's wake wait with CLK still running, and the
+average spans two whole periods, each holding one doublet, which the testbench counts (row
+power_doublets). Run G ran a whole search before the same average and read 25.5 uW. The switched
+logic's own current is not in the figure. That current is the CLK it still receives at its
+closed clock gate after READY (about 0.3 uW by the estimate of the design review, m5) and its
+leakage. Between pulses the bias bank and the reference are the only static load, so the average
+power falls toward that floor at low pulse rates. The model's record of power against pulse rate
+is under `Model`_.
 
 Power-down
 ----------
@@ -663,26 +667,33 @@ The rows and targets below are not met, with the best figure recorded for each. 
      - 600 nA at fast_hot
      - 652 nA in run D, 659 nA with the IREF pin
    * - lobe tracking
-     - lobes after the search within 25 ps over the corners
-     - 540 to 541 ps at typ (code 12), 583 to 588 ps at fast_hot (code 0), and
-       624 to 639 ps at the slow corners (code 31), run G
+     - lobe less half the ring period within +/- 20 ps of its typical value
+     - -133 ps at typ and -76 (fast_hot) to -228 ps (slow_cold) on the range testbench
+       (schematic, ``doc/trim_range.rst``). After the search the lobes are 540 to 541 ps at typ
+       (code 12), 583 to 588 ps at fast_hot (code 0) and 624 to 639 ps at the slow corners
+       (code 31), run G
    * - trim range margin
-     - two codes to spare at each end
-     - fast_hot ends at code 0 (trim error 0.39), and the slow corners at code 31, run G
+     - every corner needs F0 + 2 to F0 + 29 bank units
+     - a 585 ps lobe needs 24.1 units at fast_hot (code 0) to 55.9 at slow_hot (code 32) with a
+       fixed leg of 24 units, on the range testbench
+   * - line fixed delay
+     - at most 300 ps at the slow corners and 110 ps at fast_hot and fast_low
+     - 434 and 476 ps at slow_cold and slow_hot, 163 and 270 ps at fast_hot and fast_low, on the
+       range testbench
    * - line mismatch
      - 25 ps between the lobes at 3 sigma
-     - 46.8 ps (sigma 15.6 ps) over 30 samples at typ and code 16 on the extracted core
-       (imbalance testbench, 2026-12-20, 22:10 UTC)
+     - 32.6 ps (sigma 10.9 ps) over 30 samples at typ and code 12 on the extraction with every
+       finger its own device (imbalance testbench, run H)
    * - glitch generator width error
-     - 10 ps
-     - 7.1 (fast_hot) to 27.5 ps (slow_cold) short, in the glitch generator's block testbench,
-       schematic with the extracted wire loads (2026-12-20)
+     - within +/- 5 ps of its typical value
+     - 7.1 (fast_hot) to 27.5 ps (slow_cold) short against 14.2 ps at typ, in the glitch
+       generator's block testbench, schematic with the extracted wire loads (2026-12-20)
    * - bias shift between ring and pulse
      - 6 ps
      - 31 ps at fast_hot, code 2 (design notes, "Ring faster than a lone pulse")
-   * - crossed corners
-     - line rise against fall 2 %, bank step 4.5 %
-     - 2.39 % at slow_high, 4.56 % at fast_low (crossed corners, run X3)
+   * - rising delay against the ring
+     - rising delay less half the ring period within +/- 6 ps of its typical value
+     - -110 ps at typ and -66 (fast_hot) to -180 ps (slow_hot) on the range testbench
    * - metastability of the window synchronizer (not in ``signoff/pending``)
      - shown in a testbench
      - not simulated, because the logic bench runs the behavioural description (design notes,

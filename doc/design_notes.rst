@@ -212,6 +212,103 @@ Line mismatch on the merged extraction
    the extraction, so the schematic figure came from a copy of the deck that instantiates the
    core.
 
+Faster line for the trim range
+   The plan bounds the part F of the rising delay that does not follow the bias to 300 ps at the
+   slow corners and 110 ps at fast_hot and fast_low. Six line variants were run on a short copy
+   of the range bench (codes 2 and 29, 85 ns transients, the same lone trigger as the full deck,
+   so F is exact) and the best on the full deck (2026-12-21, 10:00 to 10:55 UTC, schematic, not
+   drawn). Today's line gives F of 434 ps at slow_cold and 163 ps at fast_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Change
+        - Result
+      * - feedback capacitors
+        - 10 fF from each starved node to the output of its threshold pair
+        - F 485 ps at slow_cold, 175 ps at fast_hot, because the kick came two gates after the
+          trip and the added capacitance slowed the ramp
+      * - four inversions
+        - one inverter between the stages and the output driven from the second starved node
+        - F 305 and 93 ps, but each edge took two ramps of one device type, so the ring's rise
+          and fall were 165 ps apart at fast_hot code 2
+      * - Schmitt thresholds
+        - six-transistor Schmitt triggers as threshold gates
+        - F 586 ps at slow_cold, because the stacked inputs are too weak at 1.08 V with ss
+          devices
+      * - wider threshold gates (three steps)
+        - threshold inverters 4u/8u to 5u/10u, MOS capacitors removed, stage switches 4u/8u
+        - F 300 ps at slow_cold, 333 ps at slow_hot and 172 ps at fast_low
+      * - wide switches (best)
+        - stage switches 6u/12u in both stages, threshold inverters 5u/10u as the node
+          capacitance, inner driver 9u/18u, output 9u/12u
+        - F 284 ps (slow_cold), 317 ps (slow_hot), 166 ps (typ), 159 ps (fast_low) and 91 ps
+          (fast_hot); slow_hot and fast_low still miss
+
+   With the wide switches a 585 ps lobe needs 32.3 (fast_low) to 47.8 units (slow_cold), codes 8
+   to 24 of today's bank, and a code step moves the lobe by 8 to 15 ps. The rising delay less half
+   the ring period still misses its +/- 6 ps (+46 ps at fast_hot, -78 ps at slow_hot against typ),
+   and most of that is the select, which the wider switches load with about 12 um more gate
+   (19 ps more at slow_cold). At the slow corners about 200 ps stays in the four plain gates,
+   because at 1.08 V with ss devices a mid-supply inverter needs its input well past the trip
+   point before its output moves. The switch and gate width per line grows from 47 to 114 um, so
+   power-down leakage and matching must be run again before this line is drawn. A single starved
+   stage with one output pair was not built, because it inverts with today's select, and a
+   non-inverting version gives each edge one ramp type as the four-inversion variant did. Open
+   (``line_fixed_delay``).
+
+Select and lobe tracking
+   The plan holds the lobe less half the ring period within +/- 20 ps of its typical value. On
+   today's cells it runs from -79 ps (fast_hot) to -223 ps (slow_hot) on the range bench, because
+   the ring runs through the select's feedback branch and the lobe starts after the select. Four
+   arrangements were run on a short copy of the range bench (codes 2 and 29, 160 ns of ring) and
+   the best on the full deck (2026-12-21, 09:38 to 11:07 UTC, schematic, not drawn). Figures are
+   the lobe less half ring at codes 2 and 29.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arrangement
+        - fast_hot, ps
+        - slow_hot, ps
+        - Cause
+      * - today's and-or-invert select
+        - -77.3 / -92.9
+        - -219.5 / -223.1
+        - the ring's select takes 80 to 84 ps at fast_hot and 177 ps at slow_hot
+      * - fast ring path: two clocked inverters with the data devices at TAP and the enables at
+          the rails
+        - -34.4 / not run
+        - -129.7 / -122.0
+        - the select drops to 48 and 100 ps but still spreads by 50 ps, and the glitch
+          generator's width error spreads by another 39 ps
+      * - lobe started ahead of the select: each lobe's NAND a copy of its line's armed NAND,
+          enabled by the arm latch, with a two-inverter gap stage ahead of delay_line2
+        - +48.6 / +32.4
+        - +64.8 / +71.0
+        - the armed NAND's edge into the select was slower than FB's
+      * - the same with the armed NANDs at 3.2 um
+        - +47.5 / +31.0
+        - +61.6 / +66.6
+        - the line's share is flat (22.6 and 21.7 ps), and the NOR's weak pull-down now
+          spreads by 25 to 40 ps
+      * - the same with the NOR pull-down at 4 um (best)
+        - +12.5 / -2.1
+        - -3.9 / +1.9
+        - within 13.4 ps of typ (-0.8 / -1.5) at all six corners
+
+   In the best arrangement the lobe spans the armed NAND, the select and the line, as a half
+   period spans the feedback branch, the select and the line. The gap from P falling to N rising
+   is 104 ps at fast_hot, 146.7 at fast_low, 137.6 at slow_high and 231.6 at slow_hot. Only
+   fast_hot at code 2 misses the line's share of +/- 12 ps, by 1.4 ps, from a drift of the
+   line's lone rise against its ring rise with the code. The lobe now holds the select, so its
+   fixed part grows (199 ps at fast_hot, 557 ps at slow_hot), and a 585 ps lobe would need 157
+   units at slow_cold and 302 at slow_hot with today's line: tracking and range must be closed
+   together, with the faster line above. The faster select also raises every count, and fast_hot
+   counts 339 at code 2. Mismatch, the arm latch's heavier load and the glitch generator's block
+   bench were not run. Open (``lobe_tracking``).
+
 Trigger buffer
 --------------
 
