@@ -35,19 +35,23 @@ core.
 
 ## Results
 
-The table gives the figures of run G, the `.ci/run` of commit 26bd542 in a clean clone with an
-empty HOME (2026-12-21, 04:19:41 to 05:37:34 UTC, 78 minutes). The pulser, power, powerdown and imbalance benches run
-the whole pulser at transistor level in ngspice with the extracted core (both delay lines, the
-selects, the arm latch, the ring buffer, the glitch generator and the H-bridge, drawn and
-extracted with capacitance only). The trigger buffer and the bias bank are not drawn and run as
-schematics with estimated wire loads, so signoff labels every figure of `signoff/lompulse.toml`
-that holds them "schematic". The switched trim logic is cosimulated in Icarus through d_cosim in
-the pulser and power benches, and the powerdown bench runs the flow's netlist as kit-cell
-transistors behind the header. logic_power is kit-cell transistors in the power and powerdown
-benches. The pulser bench runs logic_power's function inside the cosimulation, because with its
-kit cells on the clock the transient stopped at the slow corners (open, `signoff/pending`,
-logic_power_in_pulser). The model bench fits the real-number model to the extracted core at the
-same corner and holds it against the extracted core at the model's code.
+The table gives the figures of run H, the `.ci/run` of commit 0587b64 in a clean clone with an
+empty HOME (2026-12-21, 10:06 to 11:28 UTC). The pulser, power and doublet benches run the whole
+pulser at transistor level in ngspice with the extracted core (both delay lines, the selects, the
+arm latch, the ring buffer, the glitch generator and the H-bridge, drawn and extracted with
+capacitance only, fingers merged), and the imbalance bench runs the same extraction with every
+finger its own device, so that each finger draws its own mismatch. The trigger buffer and the
+bias bank are not drawn and run as schematics with estimated wire loads, so signoff labels every
+figure of `signoff/lompulse.toml` that holds them "schematic". The switched trim logic is
+cosimulated in Icarus through d_cosim in the pulser bench, together with logic_power's function,
+because with logic_power's kit cells on the clock the transient stopped at the slow corners (open,
+`signoff/pending`, logic_power_in_pulser). The power and doublet benches hold logic_power in kit
+cells and the switched outputs at code 12, where the typical search ends, with kit buffers on the
+switched supply, since the cosimulated domain draws no simulated current. The powerdown bench runs
+logic_power and the flow's netlist as kit-cell transistors behind the header. The model bench fits
+the real-number model to the extracted core at the same corner and holds it against the extracted
+core at the model's code. Every figure that run H shares with run G (the `.ci/run` of commit
+26bd542, 04:19 UTC) is the same to the digits shown.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | Netlist (signoff's label) |
 |---|---|---|---|---|---|---|---|
@@ -57,8 +61,8 @@ same corner and holds it against the extracted core at the model's code.
 | output_swing | pulser.vpp_mv | at least 400 mV | 1016 | 705 | 651 | 1324 | extracted core (schematic) |
 | band_energy | pulser.band_energy_pct | at least 50 % | 84.2 | 94.1 | 94.3 | 83.9 | extracted core (schematic) |
 | trim_search | pulser.trim_error_steps | at most 1 | 0.04 (code 12) | 99, not met (code 31) | 99, not met (code 31) | 0.39 (code 0) | extracted core, logic in d_cosim (schematic) |
-| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 3.65 worst | | | | extracted core (schematic) |
-| average_power | power.avg_power_uw | at most 60 uW | 25.5 | | | | extracted core, logic_power in transistors (schematic) |
+| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 2.94 worst | | | | extracted core, every finger its own device (schematic) |
+| average_power | power.avg_power_uw | at most 60 uW | 25.49 | | | | extracted core, logic_power in transistors, code 12 held (schematic) |
 | powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 783.7 | extracted core, logic_power and the flow's netlist in transistors (schematic) |
 | model_lobe_width | model.lobe_error_pct | at most 8 % | 0.47 | 0.94 | 0.84 | 1.48 | model against the extracted core (schematic) |
 | logic_bench | logic.failures | 0 | 0, no corner | | | | RTL in Icarus (configured) |
@@ -70,13 +74,9 @@ same corner and holds it against the extracted core at the model's code.
 | powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 26.1 | 783.7, not met | extracted core, logic_power and the flow's netlist in transistors (schematic) |
 | model_lobe_pos (own) | model.lobe_pos_ps | 500 to 700 ps | 542.9 | 624.5 | 631.3 | 575.3 | model (schematic) |
 | model_lobe_neg (own) | model.lobe_neg_ps | 500 to 700 ps | 542.5 | 619.3 | 629.5 | 579.3 | model (schematic) |
+| power_doublets (own) | power.doublets | exactly 2 | 2 | | | | extracted core, logic_power in transistors, code 12 held (schematic) |
+| doublet_single (own) | doublet.doublets | exactly 1 | 1 | | | | extracted core, logic_power in transistors, code 12 held (schematic) |
 | core_lobe_imbalance (own, `signoff/core.toml`) | core_lobes.area_imbalance_pct | at most 10 % | 0.45 | 0.62 | 0.63 | 0.35 | extracted core alone (layout) |
-
-Two clean-clone runs before run G stopped in the pulser bench at slow_cold and slow_hot with too
-small a time step on a clock edge, while logic_power's kit cells sat between CLK and the
-cosimulated logic (run E, commit 30a2dd0, from 02:32 UTC, and run F, commit 137daad, from 03:51
-UTC, stopped by hand after its slow_cold run failed). Their other figures match run G's
-(`doc/design_notes.rst`, "Time step lost at the slow corners with logic_power in transistors").
 
 Each pulser figure is given for the three armed triggers of the run (two with 0.1 ns edges and one
 with a 2 ns edge), as a range where they differ. The swing and the band energy are the least of
@@ -87,62 +87,75 @@ extracted core at codes 2, 16 and 29 at the same corner. The logic rows have no 
 flow's slack is the worse of its slow and fast library corners with a 5 % derate. The last row is
 the extracted core alone at a fixed bias. The three planted faults of `signoff/lompulse.toml`
 (reference_switch_always_on, verify_keeps_next_code, line_cap_width_slip) and the layout fault of
-`signoff/core.toml` (rail_strap_short) were each caught in run G.
+`signoff/core.toml` (rail_strap_short) were each caught in run H. The imbalance bench's 30 samples
+put the two lobes 32.6 ps apart at 3 sigma (sigma 10.9 ps), over the 25 ps that the starvers are
+sized for (open, line_mismatch), and P falls 180.7 to 199.6 ps before N rises in every sample.
+
+The trim search still misses both slow corners. The range bench (`benches/blocks/range.sp`,
+`doc/trim_range.rst`) measures the cause on the schematic at the four locked and both crossed
+corners: the part of the line's delay that does not follow the bias is 163 to 476 ps, and the
+lobe less half the ring period runs from -76 ps (fast_hot) to -228 ps (slow_cold). The changed
+line, bank and select that close them are not built yet. Candidates judged on the range bench are
+recorded in the design notes ("Faster line for the trim range", "Select and lobe tracking").
 
 The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
-G's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation, timing and
-budgets. The drawn core (243.8 by 56.7 um) is in `doc/core_layout.png`, plotted from the built
-GDS by `layout/plot.py`.
+G's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation,
+timing and budgets. The drawn core (243.8 by 56.7 um) is in `doc/core_layout.png`, plotted from
+the built GDS by `layout/plot.py`.
 
 ### Bench times
 
-Time of each run in run G, on an 8-core machine, one core a run and the runs of a configuration
-side by side. The pulser runs give ngspice's own elapsed time, and the power run the span of its
-run folder's files.
+Run H shared the 8-core machine with up to six other ngspice runs (the range bench and the design
+candidates), so its times are longer than a run alone. The times below are ngspice's own elapsed
+time for one core a run, from run G (machine otherwise idle) where the bench did not change, and
+from development runs alone on a core for the changed benches.
 
-| Bench | Corners | Time a run | CPU |
-|---|---|---|---|
-| pulser | typ, slow_cold, slow_hot, fast_hot | 47.3, 30.1, 29.6, 56.0 min | 163 min |
-| power | typ | 68.8 min | 68.8 min |
-| imbalance | typ, 30 mismatch samples | about 11 s | about 6 min |
-| powerdown | fast_hot, slow_hot | about 2 min | about 4 min |
-| model | typ, slow_cold, slow_hot, fast_hot | about 1 min | about 5 min |
-| logic | no corner | 4 s | 0.1 min |
-| flow | no corner, on 2 cores | about 2 min | about 5 min |
-| planted faults | powerdown at fast_hot, logic, model at four corners | about 5 min in all | about 7 min |
-| `signoff run signoff/core.toml` | four corners | 2 min in all | about 7 min |
+| Bench | Corners | Time a run | CPU | Source |
+|---|---|---|---|---|
+| pulser | typ, slow_cold, slow_hot, fast_hot | 47.3, 30.1, 29.6, 56.0 min | 163 min | run G (run H: 65.1, 48.4, 45.9, 72.3 min) |
+| power | typ | 2.1 min | 2.1 min | 2026-12-21, 08:37 UTC (run H: 5.6 min) |
+| doublet | typ | 0.4 min | 0.4 min | 2026-12-21, 08:37 UTC (run H: 0.9 min) |
+| imbalance | typ, 30 mismatch samples | about 35 s | 17 min | 2026-12-21, 09:35 UTC, two at a time |
+| powerdown | fast_hot, slow_hot | about 2 min | about 4 min | run G |
+| model | typ, slow_cold, slow_hot, fast_hot | about 1 min | about 5 min | run G |
+| logic | no corner | 4 s | 0.1 min | run G |
+| flow | no corner, on 2 cores | about 2 min | about 5 min | run G |
+| planted faults | powerdown at fast_hot, logic, model at four corners | about 5 min in all | about 7 min | run G (run H: 193 s) |
+| `signoff run signoff/core.toml` | four corners | 2 min in all | about 7 min | run G |
+| range (block bench, not in CI) | one corner | 15 to 24 min | 15 to 24 min | 2026-12-21, 09:20 to 10:33 UTC |
 
-`signoff run signoff/lompulse.toml` thus takes about 260 CPU minutes, over the 240 that a 2-core machine holds in 120 minutes, and CI builds the layout,
-runs the flow once for `make logic` and runs the tests before it. The power bench, which runs a
-search with logic_power's kit cells evaluated at every time point, is the slowest run, so the
-sign-off run does not end within the 60 minutes aimed at on 8 cores, and both it and the pulser
-bench are over the 30 minutes aimed at for one bench at its slowest corner. Each holds one search
-that runs the ring for about 3 us at xtrtol 1, and no looser step setting holds the lobes within
-2 ps (`doc/design_notes.rst`, "Time-step settings", "Cost of logic_power in transistors").
+`signoff run signoff/lompulse.toml` thus holds about 205 CPU minutes, within the 240 that a
+2-core machine holds in 120 minutes, and run G's idle timings put it near an hour on 8 cores,
+set by the pulser at fast_hot. The pulser bench is over the 30 minutes aimed at for one bench at
+every corner but the slow ones, because one search runs the ring for about 3 us at xtrtol 1, and
+no looser step setting holds the lobes within 2 ps (`doc/design_notes.rst`, "Time-step
+settings"). This is listed in `signoff/pending` (ci_time).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make pulser` | main job: the pulser bench at one corner (`CORNER=typ` by default) through `signoff sim`, printing its figures and plotting the doublet to `build/sim/pulser/typ/doublet.png` |
-| `make check` | `make deps`, then `make rtl` and `make test` |
+| `make doublet` | main job: the macro at code 12, where the typical search ends, answering one trigger through `signoff sim` at one corner (`CORNER=typ` by default), printing the doublet's figures and plotting it to `build/sim/doublet/typ/doublet.png`. It builds what it simulates and takes under a minute on a fresh clone |
+| `make check` | tests: `make deps`, then `make rtl` and `make test` |
 | `make deps` | installs numpy, scipy, pytest and matplotlib with pip into the interpreter that `PYTHON` names (default `python3`) |
 | `make test` | runs the tests of the measurement code, the logic and the scripts (pytest) and installs nothing |
-| `make layout` | draws the core from the kit's PCells into `build/layout/core.gds` (with `$PYTHON_EXE`, which has the klayout module), for `signoff/core.toml`, and writes its extraction with merged fingers to `build/layout/core_pex.spice` for `signoff/lompulse.toml` |
+| `make pulser` | the whole pulser bench at one corner: power-down, wake, an aborted and a whole search, and three triggers |
+| `make layout` | draws the core from the kit's PCells into `build/layout/core.gds` (with `$PYTHON_EXE`, which has the klayout module), for `signoff/core.toml`, and writes its extraction with merged fingers to `build/layout/core_pex.spice` for the long benches, and with every finger its own device to `build/layout/core_fingers.spice` for the imbalance bench |
 | `make logic` | runs the kit's OpenROAD flow on the switched part of trim_ctrl into `build/flow` (`flow/run.sh`) and writes its netlist as kit-cell SPICE to `build/logic/trim_ctrl.sp` for the powerdown bench |
 | `make model` | the model bench at the four locked corners into `build/sim/model`, then the model's records (`doc/model_*.png` and `.csv`) |
-| `make plots` | the datasheet plots in `doc/` from the pulser waveforms of a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/lompulse/spec`), each naming `RUN_NAME` |
-| `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`) |
+| `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`), the range bench among them |
 | `make crossed` | every block bench at fast_low, slow_high and slow_cold, with the figures in `build/crossed/crossed-DATE.txt` |
-| `make drift` | the lobes at code 16 with VDD stepped by 5 % at each locked corner, for the error budget |
+| `make drift` | the lobes at code 12 with VDD stepped by 5 % at each locked corner, for the error budget |
 | `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of its rows |
+| `make plots` | the datasheet plots in `doc/` from the pulser waveforms of a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/lompulse/spec`), each naming `RUN_NAME` |
 
-`make pulser CORNER=fast_hot` runs the main job at another corner. The run folder, with the deck,
-its log, the waveform `pulser.raw` and the schedule, is `build/sim/pulser/CORNER/spec/pulser/CORNER`.
-The pulser deck starts in a 100 us power-down, wakes, aborts one search with a PD pulse and runs
-one whole search before its three armed triggers. It takes about 47 minutes at typ on one core (run G).
-`make check` takes under a minute once the packages are installed. `make layout` must run before
-any bench that simulates the core, and `make logic` before the powerdown bench.
+`make doublet CORNER=fast_hot` runs the main job at another corner, still at code 12, which is
+not the code the search ends at there. The doublet bench's run folder, with the deck, its log and
+the waveform `doublet.raw`, is `build/sim/doublet/CORNER/spec/doublet/CORNER`. `make pulser`
+starts in a 100 us power-down, wakes, aborts one search with a PD pulse and runs one whole search
+before its three armed triggers, and takes about 47 minutes at typ on one core (run G). Every
+target that simulates builds the cosimulated logic and the layout first, and `make signoff` the
+flow's netlist too. `make check` takes under a minute once the packages are installed.
 
 ## Sign-off
 
@@ -156,12 +169,14 @@ that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something fail
 CI (`.ci/run`) builds the layout and the logic, runs the tests and then `signoff run` on each
 configuration, and prints the pending list.
 
-In run G (2026-12-21, 04:19:41 to 05:37:34 UTC), `signoff run signoff/core.toml` ended with
+In run H (2026-12-21, 10:06 to 11:28 UTC), `signoff run signoff/core.toml` ended with
 `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run
 signoff/lompulse.toml` with `SIGNOFF OPEN lompulse (not signed off): 2 passed; open: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 17 of 18 rows,
-and the one failing row, trim_search at the slow corners, is in `signoff/pending`. Its three
-planted faults were caught. `.ci/run` exited with 0 after 137 tests passed.
+applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 19 of 20
+items, and the one failing row, trim_search at the slow corners, is in `signoff/pending`. Its three
+planted faults were caught. `.ci/run` exited with 0 after 172 tests passed. The commits after
+0587b64 add the range bench, which CI does not run, and change only documents and the reasons of
+`signoff/pending`.
 
 ## Requirements
 
