@@ -346,8 +346,8 @@ Results
      - layout
 
 The figures are from run G, except the two marked run H, the ``.ci/run`` of commit 0587b64 in
-a clean clone with an empty HOME (2026-12-21, from 10:06 UTC). *Extracted core* marks a figure of the whole pulser on the extracted
-core, *layout* one of the extracted core alone, and *model* one of the real-number model. signoff
+a clean clone with an empty HOME (2026-12-21, 10:06 to 11:28 UTC), whose other figures equal run
+G's. *Extracted core* marks a figure of the whole pulser on the extracted core, *layout* one of the extracted core alone, and *model* one of the real-number model. signoff
 labels the pulser, imbalance and model figures "schematic", because the trigger buffer, the bias
 bank and logic_power are not drawn. At slow_cold and slow_hot the search ends at code 31 with the
 ring still slower than the target, so the verify count is skipped, TRIM_OK stays low and the trim
