@@ -39,6 +39,45 @@ Settling after large code steps
    (``signoff sim benches/blocks/blocks.toml settle``, 2026-12-20, 20:38 UTC and run X3 of the
    crossed corners), still inside the 13-cycle wait.
 
+Bank placed on the corners' need
+   The plan moves the fixed leg from 24 to about 14 units, so that each corner's need falls
+   between F0 + 2 and F0 + 29, and drops the 4.5 % step rule. Five banks were run on the bias
+   bank, settling and range benches (2026-12-21, 10:45 to 11:45 UTC, schematic, not drawn).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bank
+        - Change
+        - Result
+      * - fixed leg alone
+        - fixed leg 14 units (4.2u, 14 fingers)
+        - monotonic at all six corners, code 31 over code 0 3.30 to 3.59, but the 16 to 8 step
+          settles in 16.2 cycles at fast_hot, because the bias node's current fell
+      * - cascoded reference diode
+        - a cascode over the reference diode, gated from VBN
+        - range barely moved (3.48 to 3.40), and power-down rose from 148 to 196 nA at fast_hot
+          through the cascode's gate with VBN at VDD
+      * - 20-times mirror by density
+        - legs and reference at twice the current density, 20-times mirror
+        - 8.9 cycles, but the current rose 29 % at code 0, and a corrected reference moved the
+          gain with the corner (+9 % at fast_hot, -25 % at slow_cold)
+      * - 20-times mirror at twice the current (best)
+        - each unit two 0.3u/4u leg fingers (fixed leg 28 fingers), one cascode finger a unit,
+          diodes 0.8u and 0.4u in two fingers, reference switches 8u/1u and 1u/0.13u
+        - monotonic with steps of 2.28 to 8.40 %, code 31 over code 0 3.32 to 3.66, code 0 at
+          11.9 to 13.5 units, 16 to 8 settling 8.2 cycles at fast_hot and 8 to 4 8.2 cycles at
+          fast_low (reference 4.5 uA), power-down 129 nA at fast_hot against 157 nA today
+
+   With the best bank and today's line a 585 ps lobe needs code 16 at typ, 11 at fast_hot and 38
+   at slow_hot, so slow_hot still misses until the line is faster. For the needs of the faster
+   line in the plan the codes would be about 5 (fast_low) to 24 (slow_cold), with a lobe step of
+   7 to 24 ps. Its static current at code 16 is 17.0 uA at typ against 13.2 uA today, about
+   4.6 uW more. Today's bank needs 13.5 cycles after the 16 to 8 step at fast_hot with the
+   reference at 4.5 uA, more than the 13-cycle wait. The wake time, the bias shift while the ring
+   runs, mismatch and the pulser were not run on the changed bank. Open (``trim_range_margin``,
+   ``settle_wait``).
+
 Delay line
 ----------
 
