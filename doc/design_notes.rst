@@ -400,7 +400,7 @@ Line, select and bank combined
         - 378.2
         - 77.0
 
-   At code 29 the lobe less half ring lies within 8 ps of typ at every corner. At code 2, where
+   At code 29 the lobe less half ring lies within 11 ps of typ at every corner. At code 2, where
    the starving current is least, fast_hot is 66 ps off. F meets the plan at slow_cold, fast_hot
    and, by 0.1 ps, slow_hot, and misses at fast_low (138 ps). Every corner needs more current
    than the bank gives, 38.9 to 81.2 units against 16 to 43, because the wide switches and
