@@ -8,7 +8,7 @@ import pathlib
 import sys
 
 from measurements import doublet
-from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
+from measurements.waveform import WaveformError, crossings, read_raw, read_schedule, require
 
 TRIGGER_WINDOW_S = 5e-9
 SETTLE_S = 1e-9
@@ -31,9 +31,7 @@ def lobe_gap(time, positive, negative, start, stop, level):
 
 
 def figures(waves, fires, vdd):
-    for name in REQUIRED:
-        if name not in waves:
-            raise WaveformError(f"waveform lacks {name}")
+    require(waves, REQUIRED)
     time = waves["time"]
     differential = waves["v(outp)"] - waves["v(outn)"]
     score, doublets = doublet.count_doublets(time, differential, fires, TRIGGER_WINDOW_S)

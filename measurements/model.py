@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from measurements import doublet
-from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
+from measurements.waveform import WaveformError, crossings, read_raw, read_schedule, require
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model" / "pulser_code.sp"
@@ -33,9 +33,7 @@ class BenchError(RuntimeError):
 
 def pulser_figures(waves, fire, ring_start, vdd):
     """Lobes, levels, edges, ring half period, static current and doublet energy of one run."""
-    for name in ("time", "v(outp)", "v(outn)", "v(ring)", "i(vvdd)", "i(viref)"):
-        if name not in waves:
-            raise WaveformError(f"waveform lacks {name}")
+    require(waves, ("time", "v(outp)", "v(outn)", "v(ring)", "i(vvdd)", "i(viref)"))
     time = waves["time"]
     outp, outn = waves["v(outp)"], waves["v(outn)"]
     differential = outp - outn

@@ -8,16 +8,14 @@ import pathlib
 import sys
 
 from measurements import doublet
-from measurements.waveform import WaveformError, read_raw, read_schedule
+from measurements.waveform import WaveformError, read_raw, read_schedule, require
 
 TRIGGER_WINDOW_S = 5e-9
 SCHEDULE_KEYS = ("fire", "vdd", "window")
 
 
 def figures(waves, schedule):
-    for name in ("time", "v(outp)", "v(outn)"):
-        if name not in waves:
-            raise WaveformError(f"waveform lacks {name}")
+    require(waves, ("time", "v(outp)", "v(outn)"))
     window = schedule["window"]
     if len(window) != 2 or window[1] <= window[0]:
         raise WaveformError(f"window {window} is not a start and a later stop")

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from measurements import doublet, trim
-from measurements.waveform import WaveformError, crossings, read_raw, read_schedule
+from measurements.waveform import WaveformError, crossings, read_raw, read_schedule, require
 
 TRIGGER_WINDOW_S = 5e-9
 # READY rises a settling time (13 clock cycles) after the verify count
@@ -59,9 +59,7 @@ def doublet_figures(time, differential, fires):
 
 
 def figures(waves, schedule, target):
-    missing = [name for name in REQUIRED if name not in waves]
-    if missing:
-        raise WaveformError(f"waveform lacks {', '.join(missing)}")
+    require(waves, REQUIRED)
     time = waves["time"]
     vdd = schedule["vdd"][0]
     level = vdd / 2

@@ -8,15 +8,13 @@ import pathlib
 import sys
 
 from measurements import doublet, pulser
-from measurements.waveform import WaveformError, read_raw, read_schedule
+from measurements.waveform import WaveformError, read_raw, read_schedule, require
 
 SCHEDULE_KEYS = ("fire", "vdd")
 
 
 def figures(waves, schedule):
-    for name in ("time", "v(outp)", "v(outn)"):
-        if name not in waves:
-            raise WaveformError(f"waveform lacks {name}")
+    require(waves, ("time", "v(outp)", "v(outn)"))
     differential = waves["v(outp)"] - waves["v(outn)"]
     return pulser.doublet_figures(waves["time"], differential, schedule["fire"])
 

@@ -66,6 +66,13 @@ def read_raw(path):
     return waves
 
 
+def require(waves, names):
+    """Fail unless the record holds every named vector."""
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise WaveformError(f"waveform lacks {', '.join(missing)}")
+
+
 def crossings(time, value, level, direction):
     """Interpolated times where value crosses level; direction +1 rising, -1 falling."""
     above = value > level
