@@ -53,7 +53,6 @@ let avg_power_uw = (supply_avg + reference_avg) * vdd * 1e6
 echo "avg_power_uw = $&avg_power_uw"
 
 let code = (16*v(xp.code4) + 8*v(xp.code3) + 4*v(xp.code2) + 2*v(xp.code1) + v(xp.code0)) / vdd
-meas tran code_start find code at=$&t_start
 meas tran code_end find code at=$&t_stop
 echo "code = $&code_end"
 
