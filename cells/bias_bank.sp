@@ -8,40 +8,46 @@ xpdp pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * the pin switch is longer than minimum because power-down lets the pin rise to VDD and its
 * leakage flows into IREF; nothing is stacked under it, so it keeps gate drive at 1.08 V
 xinsw IREF pdb mid VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ under 10 na open at 85 c
-xref mid mid VSS VSS sg13_lv_nmos w=15u l=4u ng=50 $ 50 units of iref/50
+xref mid mid VSS VSS sg13_lv_nmos w=13.5u l=4u ng=45 $ fingers of iref/45, two to a unit, sets the unit
 xoffmid mid PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * fixed leg
 * the cascodes, gated from VBN, hold every leg drain near the drain voltage of the reference
 * diode, because even at 4 um the leg current follows its drain voltage and VBP moves widely
-xlegf lf mid VSS VSS sg13_lv_nmos w=7.2u l=4u ng=24 $ 24 units
-xcasf cf VBN lf VSS sg13_lv_nmos w=7.2u l=0.5u ng=24 $ weak inversion cascode
+* a unit is two leg fingers, which keeps the legs' current density and drain headroom, and one
+* cascode finger, because the cascode gates sit at VDD in power-down and leak there
+xlegf lf mid VSS VSS sg13_lv_nmos w=7.2u l=4u ng=24 $ 12 units, codes 2 to 29 span 14 to 41
+xcasf cf VBN lf VSS sg13_lv_nmos w=3.6u l=0.5u ng=12 $ weak inversion cascode
 xswf VBP pdb cf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches code switches
 
 * binary legs
-xleg4 l4 mid VSS VSS sg13_lv_nmos w=4.8u l=4u ng=16 $ 16 units
+xleg4 l4 mid VSS VSS sg13_lv_nmos w=9.6u l=4u ng=32 $ 16 units
 xcas4 c4 VBN l4 VSS sg13_lv_nmos w=4.8u l=0.5u ng=16
 xsw4 VBP CODE4 c4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xleg3 l3 mid VSS VSS sg13_lv_nmos w=2.4u l=4u ng=8 $ 8 units
+xleg3 l3 mid VSS VSS sg13_lv_nmos w=4.8u l=4u ng=16 $ 8 units
 xcas3 c3 VBN l3 VSS sg13_lv_nmos w=2.4u l=0.5u ng=8
 xsw3 VBP CODE3 c3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xleg2 l2 mid VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4 $ 4 units
+xleg2 l2 mid VSS VSS sg13_lv_nmos w=2.4u l=4u ng=8 $ 4 units
 xcas2 c2 VBN l2 VSS sg13_lv_nmos w=1.2u l=0.5u ng=4
 xsw2 VBP CODE2 c2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xleg1 l1 mid VSS VSS sg13_lv_nmos w=0.6u l=4u ng=2 $ 2 units
+xleg1 l1 mid VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4 $ 2 units
 xcas1 c1 VBN l1 VSS sg13_lv_nmos w=0.6u l=0.5u ng=2
 xsw1 VBP CODE1 c1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xleg0 l0 mid VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 $ 1 unit
+xleg0 l0 mid VSS VSS sg13_lv_nmos w=0.6u l=4u ng=2 $ 1 unit
 xcas0 c0 VBN l0 VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 xsw0 VBP CODE0 c0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * pmos reference and copy into the nmos reference
-xpswr psr PD VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ holds VDD when open
+* the diodes mirror 40 times into the starvers; with two reference fingers a unit the bank runs
+* at more than twice the current of a one-finger unit, which halves the settling after a code
+* step, and each unit feeds the starvers 2.2 times as much, which the faster line's lighter
+* stages need (trim range, "Range of release 0.4")
+xpswr psr PD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 $ holds VDD when open
 xpref VBP VBP psr VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ pmos starver over 40
-xpswc psc PD VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ same as reference switch
+xpswc psc PD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 $ same as reference switch
 xpcopy VBN VBP psc VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ same as pmos reference
 xnref VBN VBN nsr VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ nmos starver over 40
-xnswr nsr pdb VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ holds VDD when open
+xnswr nsr pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ an off sg13_lv nmos leaks least at minimum length
 
 * power-down clamps
 xclampn VBN pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -241,14 +241,16 @@ def mirrored(name):
 
 
 def select(prefix, turned=False):
-    return (["tap"] + [prefix + name for name in ("xnap1", "xnap2", "xsbp", "xaop1", "xaop2", "xaop3", "xaop4")],
-            ["tap"] + [prefix + name for name in ("xnan1", "xnan2", "xsbn", "xaon1", "xaon2", "xaon3", "xaon4")],
+    # the armed nand, the select's inverse, then the trigger branch and the ring branch, each
+    # with its data device on the tap side of its enable
+    return (["tap"] + [prefix + name for name in ("xnap1", "xnap2", "xsbp", "xarp1", "xarp2", "xfbp2", "xfbp1")],
+            ["tap"] + [prefix + name for name in ("xnan1", "xnan2", "xsbn", "xarn1", "xarn2", "xfbn2", "xfbn1")],
             turned)
 
 
 def stage(line, number, turned=False):
     first, second = ("t1", "t2") if number == 1 else ("q1", "q2")
-    names = [f"xs{number}{{}}s", f"xs{number}{{}}", f"xc{number}{{}}", f"x{first}{{}}", f"x{second}{{}}"]
+    names = [f"xs{number}{{}}s", f"xs{number}{{}}", f"x{first}{{}}", f"x{second}{{}}"]
     return tuple([f"xline{line}." + name.format(kind) for name in names] for kind in "pn") + (turned,)
 
 
@@ -265,22 +267,21 @@ def lobe(side):
 regions = [select("xdsel.", turned=True),
            (["tap", "xdring.xp1", "xdring.xp2"], ["tap", "xdring.xn1", "xdring.xn2"], False),
            lobe("n"), select("xline2.xsel.", turned=True),
+           (["tap", "xgp2", "xgp1"], ["tap", "xgn2", "xgn1"], False),
            (["tap"] + [f"xarm.xp{k}" for k in range(1, 6)], ["tap"] + [f"xarm.xn{k}" for k in range(1, 6)], False),
            lobe("p"), select("xline1.xsel."),
            (["tap", "xring.xp1", "xring.xp2"], ["tap", "xring.xn1", "xring.xn2"], False)]
 
-# starved stages in the order line 1, line 2, line 2, line 1 (ABBA), so the starvers and the
-# capacitors of both lines share one centroid; each stage keeps its switch and threshold pair
-# beside it, and shorted dummies of the starver and the capacitor close both rows. The second
+# starved stages in the order line 1, line 2, line 2, line 1 (ABBA), so the starvers of both
+# lines share one centroid; each stage keeps its switch and threshold pair beside it, and
+# shorted dummies of the starver close both rows. The second
 # stages are turned over, which keeps the centroids together and puts both line outputs and
 # the inner net of line 2 near the middle of the row.
-ends = [[dummy(model, rail) for model in models] for models, rail in
-        ((("xline1.xs1ps", "xline1.xc1p"), "VDD"), (("xline1.xs1ns", "xline1.xc1n"), "VSS"))]
+ends = [[dummy("xline1.xs1ps", "VDD")], [dummy("xline1.xs1ns", "VSS")]]
 regions.append((["tap"] + ends[0], ["tap:shield"] + ends[1], False))
 matched = [stage(1, 1), stage(2, 1), stage(2, 2, turned=True), stage(1, 2, turned=True)]
 regions += matched
-ends = [[dummy(model, rail) for model in models] for models, rail in
-        ((("xline1.xc1p", "xline1.xs1ps"), "VDD"), (("xline1.xc1n", "xline1.xs1ns"), "VSS"))]
+ends = [[dummy("xline1.xs1ps", "VDD")], [dummy("xline1.xs1ns", "VSS")]]
 regions.append((ends[0], ends[1] + ["tap:shield"], False))
 
 # tie strips beyond the tallest device of each row
@@ -346,7 +347,7 @@ fixed_tracks = {
     "bridge": {"bottom": ["VDD", "", "p", "", "n", "", "shield"], "top": []}}
 trunks = {"VDD": -2.0}
 through = ["VBN", "VBP", "shield"]
-quiet = {"tap1", "tap2", "b", "c", "xline1.m1", "xline2.m1", "p", "n"}
+quiet = {"tap1", "tap2", "b", "b_gap", "c", "xline1.m1", "xline2.m1", "p", "n"}
 
 
 def fixed_track(net, band):

@@ -16,6 +16,9 @@ from measurements import model
 from measurements.waveform import WaveformError
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
+# the lobe that the search's target count is set for, from the typical range run on the extracted
+# core (trim range, "Range of release 0.4")
+TARGET_LOBE_PS = 585.0
 BAND_HZ = (100e6, 960e6)
 TRAIN_RATE_HZ = 1e6
 TRAIN_PULSES = 10
@@ -159,6 +162,8 @@ def plot(out, source, frequency, dbm, share, powers, lobes):
         axis.plot([row[1] for row in chosen], [row[3] for row in chosen], "s", color=color,
                   markerfacecolor="none", markersize=9)
     axis.axhspan(500, 700, color="tab:green", alpha=0.08)
+    axis.axhline(TARGET_LOBE_PS, color="gray", linestyle="--", linewidth=0.8,
+                 label=f"{TARGET_LOBE_PS:.0f} ps, the lobe the target count is set for at typ")
     axis.set_xlabel("CODE")
     axis.set_ylabel("positive lobe width (ps)")
     axis.set_title("lobe against code: extracted core (dots), at the search's code (squares)",
