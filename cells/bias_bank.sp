@@ -8,7 +8,7 @@ xpdp pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * the pin switch is longer than minimum because power-down lets the pin rise to VDD and its
 * leakage flows into IREF; nothing is stacked under it, so it keeps gate drive at 1.08 V
 xinsw IREF pdb mid VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ under 10 na open at 85 c
-xref mid mid VSS VSS sg13_lv_nmos w=13.5u l=4u ng=45 $ fingers of iref/45, two to a unit, sets the unit
+xref mid mid VSS VSS sg13_lv_nmos w=12.3u l=4u ng=41 $ fingers of iref/41, two to a unit, sets the unit
 xoffmid mid PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * fixed leg
@@ -40,7 +40,7 @@ xsw0 VBP CODE0 c0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * pmos reference and copy into the nmos reference
 * the diodes mirror 40 times into the starvers; with two reference fingers a unit the bank runs
 * at more than twice the current of a one-finger unit, which halves the settling after a code
-* step, and each unit feeds the starvers 2.2 times as much, which the faster line's lighter
+* step, and each unit feeds the starvers 2.4 times as much, which the faster line's lighter
 * stages need (trim range, "Range of release 0.4")
 xpswr psr PD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 $ holds VDD when open
 xpref VBP VBP psr VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ pmos starver over 40

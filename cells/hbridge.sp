@@ -17,15 +17,15 @@ xdcs VDD vssp VDD VDD sg13_lv_pmos w=120u l=5u ng=24 $ about 6 pf
 * leg p: input gate and taper
 xenpa en_p P enm_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ small p load
 xenpb enm_p pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked pair
-xenpc en_p P VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small p load
+xenpc en_p P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ rises as fast as the stack falls
 xenpd en_p pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ static input
-xb1pn buf1_p en_p VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper
+xb1pn buf1_p en_p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ taper, falls as fast as it rises
 xb1pp buf1_p en_p vddp VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper
 xb2pn buf2_p buf1_p vssp VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ taper
-xb2pp buf2_p buf1_p VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ taper
+xb2pp buf2_p buf1_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ taper, rises as fast as it falls
 
 * leg p: skewed split, fast rise and slow fall
-xdrpn drv_p buf2_p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ sets width balance
+xdrpn drv_p buf2_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ sets width balance
 xdrpp drv_p buf2_p vddp VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ fast rise
 
 * leg p: gate drivers, nmos off before pmos on and the reverse
@@ -43,15 +43,15 @@ xoutpn OUTP gn_p vsso VSS sg13_lv_nmos w=26u l=0.13u ng=13 $ 150 ohm pair at typ
 * leg n: input gate and taper
 xenna en_n N enm_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ small n load
 xennb enm_n pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked pair
-xennc en_n N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small n load
+xennc en_n N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ rises as fast as the stack falls
 xennd en_n pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ static input
-xb1nn buf1_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper
+xb1nn buf1_n en_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ taper, falls as fast as it rises
 xb1np buf1_n en_n vddp VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper
 xb2nn buf2_n buf1_n vssp VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ taper
-xb2np buf2_n buf1_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ taper
+xb2np buf2_n buf1_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ taper, rises as fast as it falls
 
 * leg n: skewed split, fast rise and slow fall
-xdrnn drv_n buf2_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ sets width balance
+xdrnn drv_n buf2_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ sets width balance
 xdrnp drv_n buf2_n vddp VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ fast rise
 
 * leg n: gate drivers, nmos off before pmos on and the reverse

@@ -406,9 +406,49 @@ Line, select and bank combined
    than the bank gives, 38.9 to 81.2 units against 16 to 43, because the wide switches and
    threshold inverters load the starved nodes about twice as much as the old MOS capacitors.
    With the starved part halved the needs would be about 19 to 41 units, inside the bank's 16
-   to 43. The next step is to cut the starved nodes' capacitance to about half and check
-   tracking at the codes where each corner then ends. Open (``lobe_tracking``,
-   ``trim_range_margin``, ``line_fixed_delay``).
+   to 43. Fixed by the two notes below: the starvers get twice the current per unit in place of
+   a lighter node.
+
+Twice the starving current with a 14-unit leg
+   Halving the starved nodes' capacitance would have meant narrower switches and threshold
+   inverters, which is what raised F, so the diodes of the bank went back to 0.4 and 0.2 um and
+   mirror 40 times: each unit of the combined bank feeds the starvers twice as much. On the range
+   bench (2026-12-21, 12:57 to 13:35 UTC) a 585 ps lobe then needs 20.1 units at fast_hot and
+   24.4 at typ on the schematic, but 48.1 at slow_cold, beyond the 43 of code 29, and 42.4 on the
+   extracted core (code 28.4, 0.6 codes from the plan's bound). F did not stay put: at slow_cold
+   it rose from 285 to 324 ps (schematic) with the current, because the wide switches and the
+   threshold inverters pass more of the faster ramp's edge before they move their loads. The
+   needs spread 2.33 times on the extraction (42.4 against an estimated 18.2 at fast_hot), which
+   the 2.69 of a 14-unit leg holds only with margins of 1.7 codes. Fixed by a smaller leg on a
+   larger unit (next note).
+
+Bank unit set on the extracted needs
+   With a fixed leg of F0 units and a unit k times the last one, each end keeps the same margin
+   of codes when (F0 + 29 - m) / (F0 + 2 + m) equals the corners' spread of need. For 2.33 a
+   12-unit leg gives m = 2.5 with k = 1.10, and one code step then moves the lobe by about
+   27 ps at fast_hot, within the 30 ps bound; a 10-unit leg would give m = 3.3 but a 29.4 ps step.
+   The reference diode went from 50 to 45 fingers (k = 1.11) and the fixed leg to 24 fingers and
+   12 cascode fingers. On the extracted core (range bench, 2026-12-21, 13:18 to 13:35 UTC) a
+   585 ps lobe needs 16.5 units at fast_hot (code 4.5), 20.1 at typ (code 8.1) and 38.7 at
+   slow_cold (code 26.7), against 14 to 41 for codes 2 to 29. The settling bench on this bank
+   with the reference at 4.5 uA gives 10.9 cycles for 16 to 8 at fast_hot, 10.4 for 8 to 4 at
+   fast_low and a wake of 15.6 cycles at code 4 (fast_hot), within the 13 and 37 cycles of
+   trim_ctrl's waits, so the waits stay.
+
+Bridge widening against the ring
+   The lobe rows are taken at the output, and the ring never passes the H-bridge. On a short
+   copy of the range bench's lone trigger at code 7 (extracted core, 2026-12-21, 13:40 to 13:47
+   UTC) the output lobe at half its peak was 80 ps longer than P at VDD/2 at typ, 58 ps at
+   fast_hot and 114 ps at slow_cold: each predriver stage of the bridge passed a wider pulse than
+   it took (the input NAND by 35 ps, the first taper by 23 ps, the second by 14 ps and the skewed
+   split by 20 ps at typ), and such gate delays grow with the corner, so the bridge moved the
+   lobe against the ring by 56 ps over the corners, against the 3 ps of the budget. It had been
+   there since release 0.1 and hid in the 133 ps that the select kept out of the lobe. Fix: the
+   NAND's PMOS at 1 um, the first taper's NMOS at 1.5 um and the second taper's PMOS at 4 um
+   pass the pulse within a few ps. With only that, the output lobe came out 2, 9 and 36 ps short
+   (fast_hot, typ, slow_cold), because the output's slow PMOS turn-on takes more at the slow
+   corners; the split's NMOS at 2 um (from 3 um) adds back a skew that grows with the corner,
+   and the output lobe less P was then +19.5, +18.2 and +8.7 ps.
 
 Trigger buffer
 --------------

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 
 import numpy as np
@@ -9,6 +10,7 @@ from measurements.waveform import WaveformError
 from synthetic import doublet as make_doublet, record, trapezoid
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIRE = 2e-9
 RING = 10e-9
 VDD = 1.2
@@ -145,8 +147,15 @@ def test_figures_missing_or_garbled_fail():
         model.parse_figures("code = twelve\n", ("code",))
 
 
+def product_target():
+    """The search target of rtl/trim_ctrl.sv, which the model's trim_ctrl runs with."""
+    found = re.findall(r"TARGET = 10'd(\d+)", (ROOT / "rtl" / "trim_ctrl.sv").read_text())
+    assert len(found) == 1, "rtl/trim_ctrl.sv must set TARGET once"
+    return int(found[0])
+
+
 def test_model_search_and_lobes_in_icarus(tmp_path):
-    # a ring whose count crosses the target between codes 8 and 9, two counts clear of it
+    # a ring whose count crosses the product's target with two counts to spare on each side
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is needed to run the model")
     parameters = {"VDD_V": 1.2, "IREF_UA": 5.0, "BASE_UNITS": 24.0, "RING_FIXED_PS": 300.0,
@@ -156,7 +165,10 @@ def test_model_search_and_lobes_in_icarus(tmp_path):
                   "LOW_V": 0.2, "ENERGY_PJ": 9.0, "STATIC_UA": 13.0}
     figures = model.run_model(tmp_path, parameters, triggers=2)
     count = [400e3 / (2 * (300 + 9700 / (24 + code))) for code in range(32)]
-    expected = max(code for code in range(32) if count[code] <= 335)
+    target = product_target()
+    assert count[0] < target - 2 < target + 2 < count[31]
+    assert all(abs(one - target) >= 2 for one in count), "the test ring lies too near the target"
+    expected = max(code for code in range(32) if count[code] <= target)
     assert figures["code"] == expected
     assert figures["doublets"] == 2
     assert figures["avg_power_uw"] == pytest.approx(9.0 + 1.2 * 13.0, rel=1e-3)
