@@ -77,6 +77,11 @@ def figures(waves, schedule, target):
         result.append(("trim_error_steps", error))
         if code is not None:
             result.append(("final_code", code))
+        # the ring's half period at the final code, which the lobes track
+        count = trim.final_count(time, waves["v(ring)"], clock_edges, pulses, level)
+        if count is not None:
+            result.append(("final_count", count))
+            result.append(("final_half_ring_ps", trim.WINDOW_S / count / 2 * 1e12))
     return result
 
 

@@ -79,3 +79,18 @@ def search_error(time, ring, code, clock_edges, pulses, target, level):
     count = ring_count(time, ring, level, *final)
     count_next = ring_count(time, ring, level, *verify)
     return error_steps(target, count, count_next), final_code
+
+
+def final_count(time, ring, clock_edges, pulses, level):
+    """Ring periods in 400 ns in the final code's window of a whole search, or None.
+
+    The final window is the one before the verify count, so a search without its seven counts
+    has none.
+    """
+    if len(pulses) != COUNTS:
+        return None
+    final = window(clock_edges, pulses[-2])
+    if final is None:
+        return None
+    return ring_count(time, ring, level, *final)
+

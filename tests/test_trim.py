@@ -117,3 +117,22 @@ def test_aborted_search_apart_from_the_next():
     assert [len(group) for group in groups] == [1, 7]
     assert groups[1][0][0] == search[0]
 
+
+def test_final_count_known_answer():
+    # the final window runs at 305 periods in 400 ns and the verify window at 311
+    time, ring, code, clock, pulses = _search(400e-9 / 305, 400e-9 / 311)
+    assert trim.final_count(time, ring, clock, pulses, 0.6) == pytest.approx(305, abs=0.3)
+    # swapped windows: the final count is the first of the two, not the larger
+    time, ring, code, clock, pulses = _search(400e-9 / 311, 400e-9 / 305)
+    assert trim.final_count(time, ring, clock, pulses, 0.6) == pytest.approx(311, abs=0.3)
+
+
+def test_final_count_without_verify_count():
+    time, ring, code, clock, pulses = _search(400e-9 / 300, 400e-9 / 300, final_code=31, counts=6)
+    assert trim.final_count(time, ring, clock, pulses, 0.6) is None
+
+
+def test_final_count_without_ring():
+    time, ring, code, clock, pulses = _search(400e-9 / 305, 400e-9 / 311)
+    assert trim.final_count(time, np.zeros_like(ring), clock, pulses, 0.6) is None
+
