@@ -430,10 +430,8 @@ Bank unit set on the extracted needs
    The reference diode went from 50 to 45 fingers (k = 1.11) and the fixed leg to 24 fingers and
    12 cascode fingers. On the extracted core (range bench, 2026-12-21, 13:18 to 13:35 UTC) a
    585 ps lobe needs 16.5 units at fast_hot (code 4.5), 20.1 at typ (code 8.1) and 38.7 at
-   slow_cold (code 26.7), against 14 to 41 for codes 2 to 29. The settling bench on this bank
-   with the reference at 4.5 uA gives 10.9 cycles for 16 to 8 at fast_hot, 10.4 for 8 to 4 at
-   fast_low and a wake of 15.6 cycles at code 4 (fast_hot), within the 13 and 37 cycles of
-   trim_ctrl's waits, so the waits stay.
+   slow_cold (code 26.7), against 14 to 41 for codes 2 to 29. These needs are for 585 ps at P;
+   the output lobe is longer (next note), which moved the unit once more.
 
 Bridge widening against the ring
    The lobe rows are taken at the output, and the ring never passes the H-bridge. On a short
@@ -448,7 +446,28 @@ Bridge widening against the ring
    pass the pulse within a few ps. With only that, the output lobe came out 2, 9 and 36 ps short
    (fast_hot, typ, slow_cold), because the output's slow PMOS turn-on takes more at the slow
    corners; the split's NMOS at 2 um (from 3 um) adds back a skew that grows with the corner,
-   and the output lobe less P was then +19.5, +18.2 and +8.7 ps.
+   and the output lobe less P was then +19.5, +18.2 and +8.7 ps. For a 585 ps output lobe at
+   typ, P must then be about 567 ps, so the target moves to a faster ring and slow_cold would
+   need 42.9 units of the 45-finger bank, beyond code 29. The reference diode went to 41
+   fingers, a unit 1.10 times larger, which puts slow_cold's need near code 27 and fast_hot's
+   near code 3, with one step there about 29 ps. On this bank the settling bench with the
+   reference at 4.5 uA (2026-12-21, 14:14 UTC) gives 10.3 cycles for 16 to 8 at fast_hot, 9.9
+   for 8 to 4 at fast_low and a wake of 14.8 cycles at code 4 (fast_hot), within the 13 and 37
+   cycles of trim_ctrl's waits, so the waits stay.
+
+Wide line against power-down leakage
+   The powerdown bench read 1074.8 nA at fast_hot with the wide line (2026-12-21, 14:01 UTC,
+   limit 1000 nA), against 783.7 nA in run H. In power-down VBN sits at VDD and VBP at VSS, so
+   each stage is a plain inverter, and with TAP low the first stage's NMOS switch, the threshold
+   inverter's PMOS, the second stage's PMOS switch, the sharpening inverter's NMOS and the output
+   PMOS are off: 34 um of PMOS at 4.3 nA/um and 20 um of NMOS at 1.9 nA/um a line. A short
+   power-down copy of one line with its select and of the glitch generator (operating point at
+   fast_hot, 2026-12-21, 14:04 UTC) gave 251.3 nA a line against 129.5 nA for release 0.3's, and
+   102.4 nA against 74.5 nA for the glitch generator. Fix: the off PMOS that do not load a
+   starved node (both stage switches, so that the nodes still match, the output PMOS and the
+   select's data PMOS) are 0.2 um long and 1.3 times as wide, since an off sg13_lv PMOS leaks
+   about a quarter as much there; the line then leaks 170.8 nA. The threshold inverter's PMOS
+   stays at 0.13 um, because its gate is the starved node.
 
 Trigger buffer
 --------------

@@ -351,8 +351,10 @@ Review of release 0.3
 Release 0.3 was read again as a whole, with its clean-clone CI run, the delay_line block bench at
 the four locked and both crossed corners, and an inverter chain at fan-outs of one and four. The
 README's commands were tried on a fresh clone. The changed plan (architecture, "Trim range and
-tracking") was then read by itself, which added W1 to W7. A row whose fix is in the plan but not
-yet in the circuit names its entry in ``signoff/pending``.
+tracking") was then read by itself, which added W1 to W7. Release 0.4 builds the fixes; run I is
+the clean-clone ``.ci/run`` of release 0.4 (README, "Results"), and the range bench's figures are
+on the extracted core (trim range, "Range of release 0.4"). A row whose figure still misses names
+its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -368,39 +370,41 @@ yet in the circuit names its entry in ``signoff/pending``.
        because the line's delay that does not follow the bias (F) grows 2.9 times from fast_hot
        to slow_hot, and the bank spans only 2.04 in current between codes 2 and 29.
      - serious
-     - In the plan: F cut to 300 ps at the slow corners and 110 ps at the fast ones, a bank
-       placed on each corner's need with a fixed leg near 14 units, and the step bound set on the
-       lobe. The range bench (``benches/blocks/range.sp``) now measures F and the bank current
-       that a 585 ps lobe needs at the locked and crossed corners (``doc/trim_range.rst``). The
-       circuit is not changed yet.
-     - range bench; pulser bench; pending (``lompulse:spec:trim_search``, ``line_fixed_delay``,
-       ``trim_range_margin``)
+     - The line's stage switches and threshold inverters are wide and its MOS capacitors gone,
+       the bank has a 12-unit fixed leg on a unit of two reference fingers in 41 with a 40-times
+       mirror, and the bridge passes the pulse at its width. On the extracted core every locked
+       corner's search ends inside the bank with its target straddled (run I). F is still over
+       300 ps at the slow corners.
+     - range bench; pulser bench in run I (trim_search); pending (``line_fixed_delay``)
    * - V2
      - The ring's half period holds the input select and the lobe does not, so a common ring
        target moves the lobe by the select's spread over the corners (about 120 ps).
      - serious
-     - In the plan: the lobe after the search less the ring's half period held within +/- 20 ps
-       of its typical value. The range bench prints that difference at codes 2 and 29 and at the
-       code each corner needs. The select is not changed yet.
-     - range bench; pulser bench; pending (``lobe_tracking``)
+     - Each lobe starts at a copy of its line's armed NAND ahead of the select, the select is two
+       clocked inverters whose ring branch is near a fan-out of one, and a gap stage of two
+       inverters sits ahead of delay_line2. The lobe at P less half the ring period lies within
+       about 13 ps of typ over the six corners on the range bench; at the output the bridge's
+       skew adds to it (design notes, "Bridge widening against the ring").
+     - range bench; pulser bench in run I; pending (``lobe_tracking``)
    * - V3
      - ``make pulser`` stopped at once on a fresh clone, because it did not build the layout it
        simulates, and ``make blocks`` stopped on the missing cosimulation build. The main job
        took 47 minutes before its first figure.
      - serious
      - Every make target that simulates builds the cosimulation and the layout first. ``make
-       doublet`` runs the macro at code 12 with one trigger and prints the doublet's figures and
-       plot (39 s on a fresh clone, empty HOME, 2026-12-21, 09:36 UTC). ``make pulser`` stays the
-       whole search.
+       doublet`` runs the macro at the typical search's code (7 in release 0.4, 12 in 0.3) with
+       one trigger and prints the doublet's figures and plot (39 s on a fresh clone, empty HOME,
+       2026-12-21, 09:36 UTC, release 0.3). ``make pulser`` stays the whole search.
      - ``make doublet`` and ``make check`` on a fresh clone with an empty HOME; the doublet
        bench and row doublet_single in every sign-off run
    * - V4
      - The power bench spent 69 CPU minutes on a search that adds nothing to its figure, since the
        cosimulated domain draws no simulated current.
      - minor
-     - The switched outputs are held at code 12 by kit buffers on the switched supply
-       (``bench_held_logic``), with logic_power in transistors. The bench takes about 2 minutes
-       and reads 25.49 uW at typ (25.5 uW after a search in run G).
+     - The switched outputs are held at the typical search's code by kit buffers on the switched
+       supply (``bench_held_logic``), with logic_power in transistors: code 12 in release 0.3,
+       where it read 25.49 uW at typ in about 2 minutes (25.5 uW after a search in run G), and
+       code 7 in release 0.4.
      - power bench; row power_doublets
    * - V5
      - The merged extraction overstates the line mismatch, because copies made with m share one
@@ -422,32 +426,37 @@ yet in the circuit names its entry in ``signoff/pending``.
      - With F at 110 ps, a 585 ps lobe at fast_hot needs about 21.8 units against today's fixed
        leg of 24, so the search would end at code 0 above its target.
      - serious
-     - In the plan: every locked and crossed corner needs between F0 + 2 and F0 + 29 units, which
-       puts the fixed leg near 14 units. The range bench prints each corner's need.
-     - range bench; pending (``trim_range_margin``)
+     - The fixed leg is 12 units of a unit 2.4 times release 0.3's starving current, set so that
+       the corners' spread of need on the extracted core leaves about two codes at each end (design
+       notes, "Bank unit set on the extracted needs"). The range bench prints each corner's need.
+     - range bench; pulser bench in run I; pending (``trim_range_margin`` where a corner's margin
+       is under two codes)
    * - W2
      - The line, the glitch generator and the trigger buffer each kept a bound of their own beside
        the 20 ps tracking term that claimed to hold them, so the sum reached 493 to 707 ps.
      - serious
-     - In the plan: the 20 ps split as line +/- 12, glitch generator +/- 5 against its typical
-       width error, and bridge, bias shift and simulator +/- 3, with one edge-rate figure of
-       3 ps. The error budget moves to that table once the changed line is measured.
+     - The error budget has the plan's table, each bound from a named run, with the tracking term
+       measured at the output after the search in run I, where the bridge's share is larger than
+       its 3 ps.
      - ``doc/error_budget.rst``; pending (``lobe_tracking``, ``glitch_width_error``)
    * - W3
      - A replica of the select on the B branch removes the gap between the lobes, so a mismatch
        sample with the replica 3 ps slow overlaps P and N.
      - serious
-     - A matching gate is allowed only behind a gap stage ahead of delay_line2. The imbalance
-       bench prints the gap from P falling to N rising for every sample (180.7 to 199.6 ps over
-       30 samples at typ, 2026-12-21, 09:35 UTC).
+     - The matching gate (a copy of each line's armed NAND) sits behind a gap stage of two
+       inverters ahead of delay_line2, whose devices keep their own fingers in the imbalance
+       bench's extraction. The imbalance bench prints the gap from P falling to N rising for
+       every sample, and the pulser bench's doublet count fails on an overlap at every corner.
      - imbalance bench (``lobe_gap_ps``); pulser bench's doublet count
    * - W4
      - The settling and wake waits were set on the old bank, and a 14-unit fixed leg slows the
        bias after the 16 to 8 step at fast_hot by up to 1.45 times.
      - serious
-     - In the plan: both waits measured again at the lowest-current steps on the changed bank
-       and set to 0.1 of a code step. The bank is not changed yet.
-     - settle block bench; pending (``settle_wait``)
+     - The settling bench also steps 8 to 4 and 3 to 4 and wakes from power-down at both low
+       codes. On the changed bank, with the reference at 4.5 uA, the worst step takes 10.3
+       cycles (16 to 8, fast_hot) against the 13 of the settling wait, and the worst wake 14.8
+       cycles against the 37 of the wake and settling waits, so both waits stay.
+     - settle block bench (2026-12-21, trim range, "Range of release 0.4")
    * - W5
      - A bank leg that follows VDD narrows the range between the crossed corners and adds to the
        lobe's supply sensitivity.
@@ -461,7 +470,8 @@ yet in the circuit names its entry in ``signoff/pending``.
      - minor
      - Thresholds stay at mid-supply. The rule becomes the rising delay less half the ring
        period within +/- 6 ps of its typical value, which the range bench prints.
-     - range bench; pending (``line_rise_share``)
+     - range bench; pending (``line_rise_share``), because the select is now in the lobe's
+       span and not in the rising delay from TAP1
    * - W7
      - The power bench could pass with no pulses, and its constant code can go stale.
      - minor

@@ -5,8 +5,8 @@ module trim_ctrl #(
     // of the extracted core at typ (2026-12-21, 13:49 UTC), fitted over codes 2, 16 and 29, put
     // 585 ps at code 7.24, where the ring's half period is 572.1 ps, 349.6 periods in 400 ns
     parameter logic [9:0] TARGET = 10'd349,
-    // a 16-to-8 code step comes within 0.1 of a step in 10.9 cycles at worst (fast_hot with the
-    // reference at 4.5 uA, settling bench 2026-12-21), and 8 to 4 at ff 1.08 V 85 C in 10.4
+    // a 16-to-8 code step comes within 0.1 of a step in 10.3 cycles at worst (fast_hot with the
+    // reference at 4.5 uA, settling bench 2026-12-21), and 8 to 4 at ff 1.08 V 85 C in 9.9
     parameter int SETTLE_CYCLES = 13
 ) (
     input  logic       CLK,
@@ -23,7 +23,7 @@ module trim_ctrl #(
   localparam logic [1:0] SETTLE = 2'b00, COUNT = 2'b01, HOLD = 2'b11, READ = 2'b10;
   localparam logic [2:0] FINAL = 3'd5, VERIFY = 3'd6, STOP = 3'd7;
   // the wake wait before the first count is WAKE_CYCLES + SETTLE_CYCLES; the bias comes within
-  // 0.1 of a code step 15.6 cycles after PD falls at worst (code 4, fast_hot, reference at 4.5 uA)
+  // 0.1 of a code step 14.8 cycles after PD falls at worst (code 4, fast_hot, reference at 4.5 uA)
   localparam int WAKE_CYCLES = 24, COUNT_CYCLES = 8;
 
   // one timer serves the wake wait, the settling wait and the count window
