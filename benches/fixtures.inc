@@ -75,7 +75,7 @@ ctrim_ok TRIM_OK VSS 20f
 .ends bench_status_pads
 
 * switched outputs held by kit buffers on the virtual supply, with the loads of bench_switched.
-* The code is 7, where the typical search ends with the target of 349 periods (model bench and
+* The code is 5, where the typical search ends with the target of 331 periods (model bench and
 * pulser bench at typ on the extracted core, 2026-12-21).
 .subckt bench_held_logic CLK PD CLK_SW RST_SW_N RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN
 + READY TRIM_OK VDD_SW VSS
@@ -85,11 +85,11 @@ cclock CLK_SW VSS 10f
 creset RST_SW_N VSS 100f
 csupply VDD_SW VSS 1p
 
-* code 7
+* code 5
 xb4 CODE4 VSS VDD_SW VSS sg13g2_buf_1
 xb3 CODE3 VSS VDD_SW VSS sg13g2_buf_1
 xb2 CODE2 VDD_SW VDD_SW VSS sg13g2_buf_1
-xb1 CODE1 VDD_SW VDD_SW VSS sg13g2_buf_1
+xb1 CODE1 VSS VDD_SW VSS sg13g2_buf_1
 xb0 CODE0 VDD_SW VDD_SW VSS sg13g2_buf_1
 
 * search ended, armed, ring off

@@ -11,7 +11,7 @@ xsel IN ARM FB SEL TAP VDD VSS delay_select
 * starver current early in their gate edge, and the wide threshold inverter moves its load soon
 * after the ramp passes its trip point, so less of the delay stays fixed over the bias
 xs1ps s1p VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=16 $ 8 um2, mirror of 40
-xs1p n1 TAP s1p VDD sg13_lv_pmos w=15.6u l=0.2u ng=6 $ as the second stage's, so the nodes match
+xs1p n1 TAP s1p VDD sg13_lv_pmos w=12u l=0.13u ng=6 $ passes up to 360 ua early in the tap edge
 xs1n n1 TAP s1n VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ passes up to 360 ua early in the tap edge
 xs1ns s1n VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 $ 4 um2, mirror of 40
 
@@ -22,7 +22,7 @@ xt2n m1 t1 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9 $ drives stage switches and m1
 xt2p m1 t1 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=9
 
 xs2ps s2p VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=16 $ 8 um2, mirror of 40
-xs2p n2 m1 s2p VDD sg13_lv_pmos w=15.6u l=0.2u ng=6 $ off at power-down: long, leaks a quarter
+xs2p n2 m1 s2p VDD sg13_lv_pmos w=12u l=0.13u ng=6 $ same as first stage, so the nodes match
 xs2n n2 m1 s2n VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ same as first stage
 xs2ns s2n VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 $ 4 um2, mirror of 40
 
@@ -30,7 +30,7 @@ xs2ns s2n VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 $ 4 um2, mirror of 40
 xq1n q1 n2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ same as the threshold inverter above
 xq1p q1 n2 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5
 xq2n OUT q1 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=9 $ drives the select, glitch inputs and wiring
-xq2p OUT q1 VDD VDD sg13_lv_pmos w=15.6u l=0.2u ng=6 $ off at power-down: long, leaks a quarter
+xq2p OUT q1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 
 * wire loads, from the extracted core
 cw_n1 n1 VSS 8f

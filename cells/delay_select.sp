@@ -14,12 +14,12 @@ xsbp selb SEL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the enables
 * the data devices sit at TAP and the enables at the rails, so the stack nodes stay at the rail
 * while the select holds and only TAP moves. Both branches are alike, so the trigger edge at TAP
 * has the ring's slope.
-xfbp1 fbp selb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 $ static enable, twice the data device
-xfbp2 TAP FB fbp VDD sg13_lv_pmos w=7.8u l=0.2u ng=3 $ ring data, near a fan-out of one
+xfbp1 fbp selb VDD VDD sg13_lv_pmos w=18u l=0.2u ng=6 $ static enable, off at power-down: long, leaks less
+xfbp2 TAP FB fbp VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ ring data, near a fan-out of one
 xfbn2 TAP FB fbn VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ ring data, near a fan-out of one
 xfbn1 fbn SEL VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ static enable, twice the data device
-xarp1 arp SEL VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 $ static enable, as the ring branch
-xarp2 TAP armd arp VDD sg13_lv_pmos w=7.8u l=0.2u ng=3 $ off at power-down: long, leaks a quarter
+xarp1 arp SEL VDD VDD sg13_lv_pmos w=18u l=0.2u ng=6 $ static enable, as the ring branch
+xarp2 TAP armd arp VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ trigger data, as the ring branch
 xarn2 TAP armd arn VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ trigger data, as the ring branch
 xarn1 arn selb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ static enable, as the ring branch
 

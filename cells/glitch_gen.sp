@@ -12,7 +12,7 @@ xp1p pos_start_n A VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=4 $ as the select's na
 xp2p pos_start_n EN VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=4 $ as the select's nand
 
 * positive lobe: nor with the trailing edge
-xp3p pos_lobe pos_start_n pos_pn VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ loads the nand as the tap branch does
+xp3p pos_lobe pos_start_n pos_pn VDD sg13_lv_pmos w=6u l=0.2u ng=3 $ off at power-down: long, leaks a quarter; its slower rise starts the lobe later
 xp4p pos_pn B VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ series with start
 xn3p pos_lobe pos_start_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ loads the nand as the tap branch does
 xn4p pos_lobe B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ fall against the series rise, sets width error
@@ -21,7 +21,7 @@ xn4p pos_lobe B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ fall against the series
 xn5p pos_lobe_n pos_lobe VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ light load on lobe
 xp5p pos_lobe_n pos_lobe VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ light load on lobe
 xn6p P pos_lobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives predriver
-xp6p P pos_lobe_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ drives predriver
+xp6p P pos_lobe_n VDD VDD sg13_lv_pmos w=6u l=0.2u ng=2 $ drives predriver; off at power-down: long, leaks a quarter
 
 * negative lobe: copy of line 2's armed nand
 xn1n neg_start_n B2 neg_mid VSS sg13_lv_nmos w=3.2u l=0.13u ng=4 $ as the select's nand
@@ -30,7 +30,7 @@ xp1n neg_start_n B2 VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=4 $ as the select's n
 xp2n neg_start_n EN VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=4 $ as the select's nand
 
 * negative lobe: nor with the trailing edge
-xp3n neg_lobe neg_start_n neg_pn VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ loads the nand as the tap branch does
+xp3n neg_lobe neg_start_n neg_pn VDD sg13_lv_pmos w=6u l=0.2u ng=3 $ off at power-down: long, leaks a quarter; its slower rise starts the lobe later
 xp4n neg_pn C VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ series with start
 xn3n neg_lobe neg_start_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ loads the nand as the tap branch does
 xn4n neg_lobe C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ fall against the series rise, sets width error
@@ -39,7 +39,7 @@ xn4n neg_lobe C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ fall against the series
 xn5n neg_lobe_n neg_lobe VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ light load on lobe
 xp5n neg_lobe_n neg_lobe VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ light load on lobe
 xn6n N neg_lobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives predriver
-xp6n N neg_lobe_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ drives predriver
+xp6n N neg_lobe_n VDD VDD sg13_lv_pmos w=6u l=0.2u ng=2 $ drives predriver; off at power-down: long, leaks a quarter
 
 * wire loads, from the extracted core; the start nets are routed as the select's armd
 cw_A A VSS 1f

@@ -458,16 +458,54 @@ Bridge widening against the ring
 Wide line against power-down leakage
    The powerdown bench read 1074.8 nA at fast_hot with the wide line (2026-12-21, 14:01 UTC,
    limit 1000 nA), against 783.7 nA in run H. In power-down VBN sits at VDD and VBP at VSS, so
-   each stage is a plain inverter, and with TAP low the first stage's NMOS switch, the threshold
-   inverter's PMOS, the second stage's PMOS switch, the sharpening inverter's NMOS and the output
-   PMOS are off: 34 um of PMOS at 4.3 nA/um and 20 um of NMOS at 1.9 nA/um a line. A short
-   power-down copy of one line with its select and of the glitch generator (operating point at
-   fast_hot, 2026-12-21, 14:04 UTC) gave 251.3 nA a line against 129.5 nA for release 0.3's, and
-   102.4 nA against 74.5 nA for the glitch generator. Fix: the off PMOS that do not load a
-   starved node (both stage switches, so that the nodes still match, the output PMOS and the
-   select's data PMOS) are 0.2 um long and 1.3 times as wide, since an off sg13_lv PMOS leaks
-   about a quarter as much there; the line then leaks 170.8 nA. The threshold inverter's PMOS
-   stays at 0.13 um, because its gate is the starved node.
+   each stage is a plain inverter, and with TAP low the threshold inverter's PMOS, the second
+   stage's PMOS switch, the output PMOS and the select's trigger-branch PMOS are off, about 40 um
+   of PMOS a line at 4.3 nA/um. A short power-down copy of the core's blocks, each on its own
+   supply (operating point at fast_hot, 2026-12-21, 14:04 to 14:24 UTC), gave 251.3 nA for one
+   line with its select against 129.5 nA for release 0.3's, and 102.4 nA for the glitch
+   generator against 74.5 nA. An off sg13_lv PMOS leaks about a quarter as much at 0.2 um, but
+   a longer device is slower. Lone lobe at P at typ and code 7 on the extracted core, and
+   leakage at fast_hot, each change alone:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - PMOS at 0.2 um
+        - Lobe at P, ps
+        - Line and select, nA
+        - Glitch generator, nA
+      * - none
+        - 567.5
+        - 251.3
+        - 102.4
+      * - both stage switches
+        - 617.0
+        - 216.9
+        - 102.4
+      * - output PMOS of the line
+        - 596.3
+        - 216.5
+        - 102.4
+      * - data PMOS of both select branches
+        - 601.6
+        - 232.9
+        - 102.4
+      * - NOR pull-up and output PMOS of the glitch generator
+        - 539.2
+        - 251.3
+        - 34.6
+      * - the glitch generator's, and the select's enable PMOS at 18u/0.2u (built)
+        - 541.2
+        - 228.7
+        - 34.6
+
+   A switch or a data device that is longer slows its edge into the starved node or the select
+   and lengthens the lobe by 29 to 50 ps at typ, while the glitch generator's NOR pull-up only
+   starts the lobe later, which shortens it for the same bank current, and its output PMOS is
+   outside the lines. The built change keeps the lines as they were and takes the glitch
+   generator's PMOS and the select's static enable PMOS to 0.2 um; the core's blocks then leak
+   670.6 nA together against 806.2 nA. The dummy select, a load on C only, leaks 50.9 nA of it
+   (73.5 nA before).
 
 Trigger buffer
 --------------

@@ -155,19 +155,23 @@ def product_target():
 
 
 def test_model_search_and_lobes_in_icarus(tmp_path):
-    # a ring whose count crosses the product's target with two counts to spare on each side
+    # a ring whose count crosses the product's target with two counts to spare on each side: the
+    # first fixed part, in steps of 3 ps from 300 ps, that keeps every code's count clear of it
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is needed to run the model")
-    parameters = {"VDD_V": 1.2, "IREF_UA": 5.0, "BASE_UNITS": 24.0, "RING_FIXED_PS": 300.0,
+    target = product_target()
+    for ring_fixed in 300.0 + 3.0 * np.array([0, 1, -1, 2, -2, 3, -3]):
+        count = [400e3 / (2 * (ring_fixed + 9700 / (24 + code))) for code in range(32)]
+        if all(abs(one - target) >= 2 for one in count):
+            break
+    assert count[0] < target - 2 < target + 2 < count[31]
+    assert all(abs(one - target) >= 2 for one in count), "no test ring lies clear of the target"
+    parameters = {"VDD_V": 1.2, "IREF_UA": 5.0, "BASE_UNITS": 24.0, "RING_FIXED_PS": ring_fixed,
                   "RING_STARVED_PS": 9700.0, "POS_FIXED_PS": 250.0, "POS_STARVED_PS": 11000.0,
                   "NEG_FIXED_PS": 200.0, "NEG_STARVED_PS": 13000.0, "DELAY_PS": 700.0,
                   "GAP_PS": 120.0, "RISE_PS": 110.0, "FALL_PS": 100.0, "HIGH_V": 0.7,
                   "LOW_V": 0.2, "ENERGY_PJ": 9.0, "STATIC_UA": 13.0}
     figures = model.run_model(tmp_path, parameters, triggers=2)
-    count = [400e3 / (2 * (300 + 9700 / (24 + code))) for code in range(32)]
-    target = product_target()
-    assert count[0] < target - 2 < target + 2 < count[31]
-    assert all(abs(one - target) >= 2 for one in count), "the test ring lies too near the target"
     expected = max(code for code in range(32) if count[code] <= target)
     assert figures["code"] == expected
     assert figures["doublets"] == 2
