@@ -9,10 +9,12 @@ schematic with the estimated wire loads: delay_line1 with the bias bank, loaded 
 with CODE, RING_EN and TX_EN through kit buffers. At each code it fires one trigger with the ring
 off, then closes the ring for 400 ns and takes the period from its last 100 ns, after the kick of
 the ring's start on VBN and VBP has died away. The rising delay of line 1 (TAP1 to B) is fitted to
-F + S/(24 + code) through codes 2 and 29, where F is the part that does not follow the bias and
-24 is the bank's fixed leg, and the lobe at the glitch generator's output P the same way. The
-lobe fit gives the bank current, in units of today's bank, that a 585 ps lobe needs, and the code
-that this means. A third run is made at that code, clamped to 0 to 31.
+F + S/(F0 + code) through codes 2 and 29, where F is the part that does not follow the bias and
+F0 is the bank's fixed leg (24 units in release 0.3, 12 in 0.4), and the lobe at the glitch
+generator's output P the same way. The lobe fit gives the bank current, in units of the bank,
+that a 585 ps lobe at P needs, and the code that this means. A third run is made at that code,
+clamped to 0 to 31. From release 0.4 the bench simulates the extracted core (``make layout``), as
+every locked row does.
 
 Range of release 0.3
 --------------------
@@ -121,3 +123,114 @@ last 100 ns of the 400 ns ring are averaged (45 to 110 periods, printed as ``rin
 ``search_count`` takes the same ring from its third rise, as the search's window does, and reads
 0.02 to 0.23 % above the settled count. Against a run with reltol 1e-4 and a 10 ps maximum step
 at typ, the deck's settings hold the lobes within 0.5 ps and the ring count within 0.12 %.
+
+Range of release 0.4
+--------------------
+
+Range bench on the cells of release 0.4 and the extracted core, ``signoff sim
+benches/blocks/blocks.toml range`` at each corner, 2026-12-21, 14:26 to 15:00 UTC, about 20 to
+30 minutes a corner on one core while up to ten runs shared the machine. Ring count is periods
+in 400 ns, lobe and rise are in ps, and the differences are the lobe at P or the rise less half
+the ring period at the same code. The last two columns are worked from the printed search counts
+at codes 2 and 29: half the ring period is fitted to F + S/(12 + code), solved for the target of
+331 periods, and the lobe fit's slope gives the step of one code there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring count, code 2 / 29
+     - Rise, code 2 / 29
+     - Lobe at P, code 2 / 29
+     - Lobe less half ring, code 2 / 29
+     - Rise less half ring, code 2 / 29
+     - F
+     - Units for 585 ps at P (code run)
+     - At that code: search count, lobe, lobe less half ring
+     - Units (code) for 331 periods
+     - Step there, ps
+   * - fast_low
+     - 312.7 / 516.0
+     - 586.2 / 334.7
+     - 599.4 / 345.8
+     - -40.3 / -41.9
+     - -53.4 / -52.9
+     - 204.3
+     - 14.5 (3)
+     - 328.2, 570.1, -40.6
+     - 15.37 (3.37)
+     - 22.8
+   * - fast_hot
+     - 325.3 / 644.8
+     - 586.5 / 271.9
+     - 596.4 / 279.8
+     - -18.4 / -30.4
+     - -28.2 / -38.3
+     - 108.7
+     - 14.3 (2)
+     - not finished
+     - 14.25 (2.25)
+     - 33.1
+   * - typ
+     - 284.2 / 504.4
+     - 647.9 / 343.4
+     - 669.9 / 363.7
+     - -33.9 / -32.8
+     - -56.0 / -53.1
+     - 185.5
+     - 17.1 (5)
+     - 323.9, 584.0, -34.8
+     - 17.74 (5.74)
+     - 20.7
+   * - slow_high
+     - 264.1 / 497.6
+     - 702.4 / 350.1
+     - 730.1 / 374.4
+     - -27.3 / -27.5
+     - -55.0 / -51.8
+     - 167.5
+     - 19.1 (7)
+     - not finished
+     - 19.47 (7.47)
+     - 19.9
+   * - slow_cold
+     - 221.7 / 351.6
+     - 813.0 / 494.9
+     - 855.5 / 535.8
+     - -46.5 / -33.1
+     - -89.0 / -74.0
+     - 330.0
+     - 31.6 (20)
+     - 329.6, 570.2, -36.8
+     - 33.99 (21.99)
+     - 5.9
+   * - slow_hot
+     - 235.7 / 344.6
+     - 760.8 / 502.4
+     - 797.2 / 537.1
+     - -51.2 / -43.3
+     - -87.6 / -78.0
+     - 368.4
+     - 30.3 (18)
+     - 323.2, 574.1, -45.0
+     - 34.95 (22.95)
+     - 4.5
+
+Against the plan (architecture, "Trim range and tracking"):
+
+- F is 108.7 ps at fast_hot, within 110 ps, but 204.3 ps at fast_low, and 330.0 ps at slow_cold
+  and 368.4 ps at slow_hot against at most 300 ps (open, ``line_fixed_delay``). The wide switches
+  cut F by a third at fast_hot and by about a quarter elsewhere, and fast_low (ff at 1.08 V)
+  still runs slower than typ's gates.
+- For the target count each corner needs 14.25 (fast_hot) to 34.95 units (slow_hot), within the
+  14 to 41 units of codes 2 to 29, with 0.25 units to spare at fast_hot. One code moves the lobe
+  by 4.5 ps at slow_hot and by 33.1 ps at fast_hot, over the 30 ps of the plan (open,
+  ``trim_range_margin``).
+- The lobe at P less half the ring period is -33.9 and -32.8 ps at typ and lies within 18 ps of
+  it at every corner and both codes (-51.2 ps at slow_hot, code 2, to -18.4 ps at fast_hot,
+  code 2). The output lobe adds the H-bridge's share (design notes, "Bridge widening against
+  the ring"), so the tracking term is taken at the output after the search in run I.
+- The rising delay from TAP1 less half the ring period runs from -28.2 ps (fast_hot) to -89.0 ps
+  (slow_cold) against typ's -56 ps. The select is now inside the lobe's span, ahead of TAP1, so
+  this figure no longer holds what the lobe tracks; it stays listed (``line_rise_share``).
+
