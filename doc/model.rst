@@ -68,14 +68,14 @@ three widths or half periods. The other parameters come from the code 16 run. Th
 the model's own search, fires two triggers and runs the extracted core at the model's code. It
 prints ``lobe_error_pct``, the worse lobe of the model against the extracted core, with every
 parameter. The table below holds the parameters that the model bench fitted at the four locked
-corners in run G, the ``.ci/run`` of commit 26bd542 in a clean clone (2026-12-21). The model's
-lobes against the extracted core at each corner, and its power at 1 MHz, are given in the
-datasheet ("Model").
+corners in ``make model`` on the cells of release 0.4 (2026-12-21, 14:45 to 14:57 UTC, build/sim/model,
+at the circuit of run I). The model's lobes against the extracted core at each corner, and its
+power at 1 MHz, are given in the datasheet ("Model").
 
-Note that the schematic cells are not used for the parameters. With their estimated wire loads
-they give lobes of 574 and 569 ps at typ and code 16, against 512 and 511 ps on the extraction.
+Note that the schematic cells are not used for the parameters: their estimated wire loads
+overstate the extraction's (trim range, "Range of release 0.3").
 
-.. list-table:: Parameters of the model bench in run G
+.. list-table:: Parameters of the model bench, release 0.4
    :header-rows: 1
 
    * - Parameter
@@ -84,77 +84,73 @@ they give lobes of 574 and 569 ps at typ and code 16, against 512 and 511 ps on 
      - slow_hot
      - fast_hot
    * - code after the model's search
-     - 12
-     - 31
-     - 31
-     - 0
+     - 5
+     - 20
+     - 21
+     - 2
    * - TRIM_OK after the model's search
      - high
-     - low
-     - low
-     - low
+     - high
+     - high
+     - high
    * - BASE_UNITS
-     - 24.29
-     - 23.08
-     - 24.53
-     - 36.72
+     - 12.59
+     - 12.72
+     - 15.03
+     - 17.57
    * - RING_FIXED_PS, RING_STARVED_PS
-     - 328.5, 9788
-     - 569.5, 9338
-     - 596.2, 8161
-     - 135.7, 16772
+     - 227.1, 6839
+     - 378.4, 7587
+     - 400.1, 7503
+     - 81.7, 10234
    * - POS_FIXED_PS, POS_STARVED_PS
-     - 259.7, 10277
-     - 446.3, 9641
-     - 476.7, 8585
-     - 78.3, 18249
+     - 203.4, 6946
+     - 350.1, 7430
+     - 367.5, 7374
+     - 53.4, 10865
    * - NEG_FIXED_PS, NEG_STARVED_PS
-     - 253.3, 10495
-     - 435.0, 9964
-     - 475.6, 8544
-     - 71.8, 18635
+     - 202.3, 7051
+     - 353.3, 7569
+     - 368.2, 7490
+     - 50.6, 11025
    * - DELAY_PS, GAP_PS
-     - 723.5, 121.9
-     - 1157.7, 222.8
-     - 1148.1, 212.2
-     - 514.3, 79.7
+     - 609.6, 172.2
+     - 946.2, 282.1
+     - 950.4, 284.0
+     - 442.9, 122.0
    * - RISE_PS, FALL_PS
-     - 112.0, 104.1
-     - 193.3, 153.9
-     - 174.9, 156.4
-     - 76.7, 77.7
+     - 108.9, 114.7
+     - 183.2, 169.5
+     - 168.4, 172.2
+     - 76.2, 85.6
    * - HIGH_V, LOW_V
-     - 0.705, 0.197
-     - 0.535, 0.182
-     - 0.518, 0.193
-     - 0.905, 0.244
+     - 0.704, 0.197
+     - 0.532, 0.182
+     - 0.515, 0.192
+     - 0.904, 0.245
    * - ENERGY_PJ
-     - 8.46
-     - 6.80
-     - 6.45
-     - 10.36
+     - 8.34
+     - 6.77
+     - 6.43
+     - 10.47
    * - STATIC_UA (supply and IREF pin)
-     - 13.47
-     - 11.26
-     - 11.75
-     - 18.37
+     - 19.16
+     - 15.96
+     - 16.35
+     - 25.16
 
-At fast_hot the supply current does not grow in proportion to the bank's 24 fixed and 31 binary
-units, so ``BASE_UNITS`` is a fitted constant there. The fit still holds the three runs and the
-core at code 0 within 1.5 %. The model's ring at fast_hot and code 0 counts 337.6 periods in
-400 ns, just above the target of 335, so its search skips the verify count and leaves TRIM_OK
-low, where the transistors count just below the target and raise TRIM_OK (see the datasheet,
-"Results").
+At fast_hot and slow_hot the supply current does not grow in proportion to the bank's 12 fixed
+and 31 binary units, because leakage adds to it, so ``BASE_UNITS`` is a fitted constant there.
+The fit still holds the three runs and the core at the model's code within 1.2 %.
 
 Records
 -------
 
 ``make model`` runs the model bench at the four locked corners into ``build/sim/model`` and then
 ``python3 -m measurements.model_records``, which writes the records below into ``doc/``. Each plot
-and file names the runs its parameters came from. The records in ``doc/`` were made from model
-bench runs of 2026-12-21, 01:34 to 01:38 UTC, at an earlier commit with the same circuit and
-model, not from run G. Their parameters and lobes agree with run G's to every digit of the table
-above.
+and file names the runs its parameters came from. The records in ``doc/`` were made by the
+``make model`` of the table above (2026-12-21, 14:45 to 14:57 UTC). ``model_lobes.png`` marks the
+585 ps that the target count is set for at typ.
 
 .. list-table::
    :header-rows: 1
@@ -164,11 +160,11 @@ above.
      - Source
    * - ``model_psd.png``, ``model_psd.csv``
      - power in each 1 MHz into 100 ohm of a train of ten doublets at 1 MHz, with the share in
-       100 to 960 MHz (84.8 % at typ)
+       100 to 960 MHz (91.7 % at typ)
      - model, typ parameters
    * - ``model_power.png``, ``model_power.csv``
-     - average supply power from 10 kHz to 10 MHz pulse rate (16.2 uW at 10 kHz, 24.6 uW at
-       1 MHz, 100.7 uW at 10 MHz, typ)
+     - average supply power from 10 kHz to 10 MHz pulse rate (23.1 uW at 10 kHz, 31.3 uW at
+       1 MHz, 106.4 uW at 10 MHz, typ)
      - model, typ parameters
    * - ``model_lobes.png``, ``model_lobes.csv``
      - lobe width against code at each locked corner, with the model's fit
