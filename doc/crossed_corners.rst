@@ -6,6 +6,12 @@ specification's ranges also allow the crossings below, which every block bench r
 ``make crossed``, outside CI. slow_cold (ss, 1.08 V, -40 C) is a locked corner and is run with
 them as the slow and cold crossing.
 
+The block-bench figures on this page are from run X3, on release 0.3's cells. Release 0.4 changed the
+delay line, its select, the glitch generator, the bias bank and the H-bridge's predrivers, and
+``make crossed`` was not run on them. Of release 0.4's blocks only the range bench (line 1 with
+the bank, trim range, "Range of release 0.4") and the settling bench at fast_low (design notes,
+"Bridge widening against the ring") were run at the crossed corners.
+
 .. list-table::
    :header-rows: 1
 

@@ -783,6 +783,14 @@ Power bench with the switched outputs held
    low would fail. The held code must follow the typical pulser run whenever the bank or the
    line changes.
 
+Pulser bench twice as long
+   In run I the pulser bench took 60.4, 57.6, 55.2 and 67.4 minutes (typ, slow_cold, slow_hot,
+   fast_hot) on one core, against 47.3, 30.1, 29.6 and 56.0 minutes in run G: the slow corners
+   took 1.9 times as long with release 0.4's cells, which switch harder and hold more devices in
+   the lobe's and the ring's paths. slow_cold took 195192 accepted and 94759 rejected time
+   points. The cause was not traced further, and no looser step setting is allowed. Open
+   (``ci_time``).
+
 Layout
 ------
 

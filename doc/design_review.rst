@@ -414,8 +414,9 @@ its entry in ``signoff/pending``.
        every finger its own device, and the imbalance bench simulates it. Sigma of the lobe
        difference at typ and code 12: 10.9 ps there, 15.8 ps on the merged extraction, 13.9 ps
        with only the lines unmerged and 9.6 ps on the schematic (design notes, "Line mismatch
-       on the merged extraction").
-     - imbalance bench; pending (``line_mismatch``)
+       on the merged extraction"). In run I, at code 5 and with release 0.4's starving current,
+       sigma is 6.72 ps and 3 sigma 20.2 ps, within the 25 ps.
+     - imbalance bench in every sign-off run (run I)
    * - V6
      - The pulser bench holds logic_power's function in the cosimulation, not its kit cells,
        because with the kit cells the transient stopped at both slow corners.
@@ -456,7 +457,8 @@ its entry in ``signoff/pending``.
        codes. On the changed bank, with the reference at 4.5 uA, the worst step takes 10.3
        cycles (16 to 8, fast_hot) against the 13 of the settling wait, and the worst wake 14.8
        cycles against the 37 of the wake and settling waits, so both waits stay.
-     - settle block bench (2026-12-21, trim range, "Range of release 0.4")
+     - settle block bench (2026-12-21, 14:14 UTC; design notes, "Bridge widening against the
+       ring")
    * - W5
      - A bank leg that follows VDD narrows the range between the crossed corners and adds to the
        lobe's supply sensitivity.

@@ -3,27 +3,29 @@
 lompulse is an impulse-radio UWB doublet transmitter hard macro for IHP SG13G2, meant for
 wireless-sensor microcontrollers. Each rising edge on TRIG sends one doublet (a positive lobe, a
 short gap and a negative lobe of 500 to 700 ps each) into a 100 ohm differential antenna, with most
-of its energy between 100 and 960 MHz. The lobes are set by two current-starved delay lines with
-MOS-capacitor loads, combined by NOR/AND gates into the H-bridge drive. A successive-approximation
-search (trim_ctrl, SystemVerilog) trims the bias of the delay lines at start-up and at every wake.
+of its energy between 100 and 960 MHz. The lobes are set by two current-starved delay lines, whose
+starved nodes are loaded by the gates of their threshold inverters, combined by NAND/NOR gates into
+the H-bridge drive. A successive-approximation search (trim_ctrl, SystemVerilog) trims the bias of
+the delay lines at start-up and at every wake, on a ring made of delay_line1 whose half period
+spans what a lobe spans.
 Every analog device is sg13_lv MOS at 1.2 V. Between pulses only the bias bank draws current, and
 at power-down the search logic sits behind a PMOS header that logic_power opens.
 
 ```
                  IREF  PD
                   |    |
-               +--v----v---+  VBN, VBP  +---------------------- core ----------------------+
-               | bias_bank |===========>|            TAP1       B          TAP2         C  |
-               +-----^-----+            |  +-------------+  +-------------+                |
-                     | CODE[4:0]        |  | delay_line1 |->| delay_line2 |                |
-TRIG -->[trig_buf]---|------ A_IN ----->|->| SEL  FB = B |  | ARM = TX_EN |                |
-                     |                  |  +-------------+  +-------------+                |
-              +------+------+ RING_EN   |  [arm_latch] [ring_buf]   TAP1, B, TAP2, C       |
-              | logic_power |---------->|                           v                      |
- CLK, RST_N ->|  always on  |<--RING----|                    +------------+ P, N +---------+ |
- PD --------->| +---------+ |  TX_EN    |                    | glitch_gen |----->| hbridge |-|--> OUTP
-              | |trim_ctrl|-|---------->|                    +------------+      +---------+-|--> OUTN
-              | |switched | |           +--------------------------------------------------+
+               +--v----v---+  VBN, VBP  +------------------------- core -------------------------+
+               | bias_bank |===========>|                  B              B_GAP              C   |
+               +-----^-----+            |  +-------------+ |   +-------+   |  +-------------+ |  |
+                     | CODE[4:0]        |  | delay_line1 |-+-->|  gap  |---+->| delay_line2 |-+  |
+TRIG -->[trig_buf]---|------ A_IN ----->|->| SEL  FB = B |     | stage |      | ARM = TX_EN |    |
+                     |                  |  +-------------+     +-------+      +-------------+    |
+              +------+------+ RING_EN   |  [arm_latch] [ring_buf]   A_IN, B, B_GAP, C, arm       |
+              | logic_power |---------->|                                v                       |
+ CLK, RST_N ->|  always on  |<--RING----|                         +------------+ P, N +---------+|
+ PD --------->| +---------+ |  TX_EN    |                         | glitch_gen |----->| hbridge ||--> OUTP, OUTN
+              | |trim_ctrl|-|---------->|                         +------------+      +---------+|
+              | |switched | |           +--------------------------------------------------------+
               +-+---------+-+--> READY, TRIM_OK
 ```
 
@@ -35,107 +37,114 @@ core.
 
 ## Results
 
-The table gives the figures of run H, the `.ci/run` of commit 0587b64 in a clean clone with an
-empty HOME (2026-12-21, 10:06 to 11:28 UTC). The pulser, power and doublet benches run the whole
+The table gives the figures of run I, the `.ci/run` of commit df9bc0a in a clean clone with an
+empty HOME (2026-12-21, 14:55 to 16:13 UTC, on this 8-core machine, alone): `SIGNOFF PASS` for
+both configurations, 175 tests passed, exit 0. The pulser, power and doublet benches run the whole
 pulser at transistor level in ngspice with the extracted core (both delay lines, the selects, the
-arm latch, the ring buffer, the glitch generator and the H-bridge, drawn and extracted with
-capacitance only, fingers merged), and the imbalance bench runs the same extraction with every
-finger its own device, so that each finger draws its own mismatch. The trigger buffer and the
-bias bank are not drawn and run as schematics with estimated wire loads, so signoff labels every
-figure of `signoff/lompulse.toml` that holds them "schematic". The switched trim logic is
-cosimulated in Icarus through d_cosim in the pulser bench, together with logic_power's function,
-because with logic_power's kit cells on the clock the transient stopped at the slow corners (open,
-`signoff/pending`, logic_power_in_pulser). The power and doublet benches hold logic_power in kit
-cells and the switched outputs at code 12, where the typical search ends, with kit buffers on the
-switched supply, since the cosimulated domain draws no simulated current. The powerdown bench runs
-logic_power and the flow's netlist as kit-cell transistors behind the header. The model bench fits
-the real-number model to the extracted core at the same corner and holds it against the extracted
-core at the model's code. Every figure that run H shares with run G (the `.ci/run` of commit
-26bd542, 04:19 UTC) is the same to the digits shown.
+gap stage, the arm latch, the ring buffers, the glitch generator and the H-bridge, drawn and
+extracted with capacitance only, fingers merged), and the imbalance bench runs the same
+extraction with every finger its own device, so that each finger draws its own mismatch. The
+trigger buffer and the bias bank are not drawn and run as schematics with estimated wire loads,
+so signoff labels every figure of `signoff/lompulse.toml` that holds them "schematic". The
+switched trim logic is cosimulated in Icarus through d_cosim in the pulser bench, together with
+logic_power's function, because with logic_power's kit cells on the clock the transient stopped at
+the slow corners (open, `signoff/pending`, logic_power_in_pulser). The power and doublet benches
+hold logic_power in kit cells and the switched outputs at code 5, where the typical search ends,
+with kit buffers on the switched supply, since the cosimulated domain draws no simulated current.
+The powerdown bench runs logic_power and the flow's netlist as kit-cell transistors behind the
+header. The model bench fits the real-number model to the extracted core at the same corner and
+holds it against the extracted core at the model's code.
 
 | Row | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | Netlist (signoff's label) |
 |---|---|---|---|---|---|---|---|
 | main_typ, main_corners | pulser.doublets | exactly 3 | 3 | 3 | 3 | 3 | extracted core (schematic) |
-| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 539.8 to 540.9 | 628.7 to 629.9 | 636.6 to 638.9 | 583.5 to 583.8 | extracted core (schematic) |
-| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 540.9 to 541.0 | 624.4 to 625.8 | 634.1 to 634.3 | 587.9 to 588.2 | extracted core (schematic) |
-| output_swing | pulser.vpp_mv | at least 400 mV | 1016 | 705 | 651 | 1324 | extracted core (schematic) |
-| band_energy | pulser.band_energy_pct | at least 50 % | 84.2 | 94.1 | 94.3 | 83.9 | extracted core (schematic) |
-| trim_search | pulser.trim_error_steps | at most 1 | 0.04 (code 12) | 99, not met (code 31) | 99, not met (code 31) | 0.39 (code 0) | extracted core, logic in d_cosim (schematic) |
-| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 2.94 worst | | | | extracted core, every finger its own device (schematic) |
-| average_power | power.avg_power_uw | at most 60 uW | 25.49 | | | | extracted core, logic_power in transistors, code 12 held (schematic) |
-| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 783.7 | extracted core, logic_power and the flow's netlist in transistors (schematic) |
-| model_lobe_width | model.lobe_error_pct | at most 8 % | 0.47 | 0.94 | 0.84 | 1.48 | model against the extracted core (schematic) |
+| lobe_pos_width | pulser.lobe_pos_ps | 500 to 700 ps | 595.1 to 595.7 | 568.7 to 569.6 | 567.3 to 567.8 | 611.3 to 611.8 | extracted core (schematic) |
+| lobe_neg_width | pulser.lobe_neg_ps | 500 to 700 ps | 600.0 to 600.4 | 574.6 to 576.8 | 571.3 to 572.3 | 617.1 | extracted core (schematic) |
+| output_swing | pulser.vpp_mv | at least 400 mV | 1016 | 701 | 646 | 1324 | extracted core (schematic) |
+| band_energy | pulser.band_energy_pct | at least 50 % | 91.3 | 93.3 | 93.5 | 88.9 | extracted core (schematic) |
+| trim_search | pulser.trim_error_steps | at most 1 | 0.59 (code 5) | 0.42 (code 20) | 0.03 (code 21) | 0.24 (code 2) | extracted core, logic in d_cosim (schematic) |
+| lobe_imbalance | imbalance.area_imbalance_pct | at most 10 %, 30 samples | 2.07 worst | | | | extracted core, every finger its own device (schematic) |
+| average_power | power.avg_power_uw | at most 60 uW | 28.15 | | | | extracted core, logic_power in transistors, code 5 held (schematic) |
+| powerdown_current | powerdown.idd_pd_na | at most 1000 nA | | | | 938.9 | extracted core, logic_power and the flow's netlist in transistors (schematic) |
+| model_lobe_width | model.lobe_error_pct | at most 8 % | 0.52 | 1.19 | 0.96 | 0.53 | model against the extracted core (schematic) |
 | logic_bench | logic.failures | 0 | 0, no corner | | | | RTL in Icarus (configured) |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0, no corner | | | | RTL in Icarus (configured) |
-| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.149, slow and fast libraries | | | | routed netlist (configured) |
-| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.116, slow and fast libraries | | | | routed netlist (configured) |
+| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.148, slow and fast libraries | | | | routed netlist (configured) |
+| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.109, slow and fast libraries | | | | routed netlist (configured) |
 | logic_route | flow.route_violations | 0 | 0, no corner | | | | routed netlist (configured) |
-| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 84.2 | 94.1 | 94.3 | 83.9 | extracted core (schematic) |
-| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 26.1 | 783.7, not met | extracted core, logic_power and the flow's netlist in transistors (schematic) |
-| model_lobe_pos (own) | model.lobe_pos_ps | 500 to 700 ps | 542.9 | 624.5 | 631.3 | 575.3 | model (schematic) |
-| model_lobe_neg (own) | model.lobe_neg_ps | 500 to 700 ps | 542.5 | 619.3 | 629.5 | 579.3 | model (schematic) |
-| power_doublets (own) | power.doublets | exactly 2 | 2 | | | | extracted core, logic_power in transistors, code 12 held (schematic) |
-| doublet_single (own) | doublet.doublets | exactly 1 | 1 | | | | extracted core, logic_power in transistors, code 12 held (schematic) |
-| core_lobe_imbalance (own, `signoff/core.toml`) | core_lobes.area_imbalance_pct | at most 10 % | 0.45 | 0.62 | 0.63 | 0.35 | extracted core alone (layout) |
+| band_energy_stretch | pulser.band_energy_pct | at least 65 % (stretch) | 91.3 | 93.3 | 93.5 | 88.9 | extracted core (schematic) |
+| powerdown_current_stretch | powerdown.idd_pd_na | at most 100 nA (stretch) | | | 29.5 | 938.9, not met | extracted core, logic_power and the flow's netlist in transistors (schematic) |
+| model_lobe_pos (own) | model.lobe_pos_ps | 500 to 700 ps | 598.4 | 577.2 | 572.2 | 608.5 | model (schematic) |
+| model_lobe_neg (own) | model.lobe_neg_ps | 500 to 700 ps | 603.2 | 584.6 | 576.0 | 613.8 | model (schematic) |
+| power_doublets (own) | power.doublets | exactly 2 | 2 | | | | extracted core, logic_power in transistors, code 5 held (schematic) |
+| doublet_single (own) | doublet.doublets | exactly 1 | 1 | | | | extracted core, logic_power in transistors, code 5 held (schematic) |
+| core_lobe_imbalance (own, `signoff/core.toml`) | core_lobes.area_imbalance_pct | at most 10 % | 0.01 to 0.09 over the four corners | | | | extracted core alone (layout) |
 
 Each pulser figure is given for the three armed triggers of the run (two with 0.1 ns edges and one
 with a 2 ns edge), as a range where they differ. The swing and the band energy are the least of
 the three. The trim error is |N_target - N(CODE)| over N(CODE+1) - N(CODE), from the ring period
-on node B in the final and verify windows, and reads 99 where the search ran out of range. The
-model rows hold the real-number model after its own search, with parameters fitted to the
-extracted core at codes 2, 16 and 29 at the same corner. The logic rows have no corner, and the
-flow's slack is the worse of its slow and fast library corners with a 5 % derate. The last row is
-the extracted core alone at a fixed bias. The three planted faults of `signoff/lompulse.toml`
-(reference_switch_always_on, verify_keeps_next_code, line_cap_width_slip) and the layout fault of
-`signoff/core.toml` (rail_strap_short) were each caught in run H. The imbalance bench's 30 samples
-put the two lobes 32.6 ps apart at 3 sigma (sigma 10.9 ps), over the 25 ps that the starvers are
-sized for (open, line_mismatch), and P falls 180.7 to 199.6 ps before N rises in every sample.
+on node B in the final and verify windows, against the target of 331 periods; every search raised
+TRIM_OK. After the search the lobes lie between 567.3 and 617.1 ps at the four locked corners.
+The model rows hold the real-number model after its own search, with parameters fitted to the
+extracted core at codes 2, 16 and 29 at the same corner; the model ends at the same code as the
+transistors at every corner. The logic rows have no corner, and the flow's slack is the worse of
+its slow and fast library corners with a 5 % derate. The last row is the extracted core alone at
+a fixed bias. The three planted faults of `signoff/lompulse.toml` (reference_switch_always_on,
+verify_keeps_next_code, line_starver_length_slip) and the layout fault of `signoff/core.toml`
+(rail_strap_short) were each caught in run I. The imbalance bench's 30 samples put the two lobes
+20.2 ps apart at 3 sigma (sigma 6.72 ps), within the 25 ps that the starvers are sized for, and P
+falls 168.2 to 180.8 ps before N rises in every sample.
 
-The trim search still misses both slow corners. The range bench (`benches/blocks/range.sp`,
-`doc/trim_range.rst`) measures the cause on the schematic at the four locked and both crossed
-corners: the part of the line's delay that does not follow the bias is 163 to 476 ps, and the
-lobe less half the ring period runs from -76 ps (fast_hot) to -228 ps (slow_cold). The changed
-line, bank and select that close them are not built yet. Candidates judged on the range bench are
-recorded in the design notes ("Faster line for the trim range", "Select and lobe tracking").
+The pulser bench prints the ring's half period at the final code of each search. The positive
+lobe less that half period is -21.9 ps at typ, -37.5 ps at slow_cold, -36.8 ps at slow_hot and
+-0.5 ps at fast_hot, so fast_hot lies 21.4 ps from typ against the plan's +/- 20 ps (open,
+lobe_tracking).
+
+Release 0.4 closes the trim at every locked corner. The line's stage switches and threshold
+inverters are wide and its MOS capacitors gone, each lobe starts at a copy of its line's armed
+NAND ahead of the select, so that the lobe spans what half a ring period spans, a gap stage sits
+ahead of delay_line2, the bank has a 12-unit fixed leg on a larger unit, and the H-bridge's
+predrivers pass the pulse at its width. The range bench (`benches/blocks/range.sp`,
+`doc/trim_range.rst`) measures the line and the bank on the extracted core at the four locked
+and both crossed corners. Every step and every candidate that failed is recorded in the design
+notes.
 
 The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
-G's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation,
-timing and budgets. The drawn core (243.8 by 56.7 um) is in `doc/core_layout.png`, plotted from
+I's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation,
+timing and budgets. The drawn core (277.2 by 55.7 um) is in `doc/core_layout.png`, plotted from
 the built GDS by `layout/plot.py`.
 
 ### Bench times
 
-Run H shared the 8-core machine with up to six other ngspice runs (the range bench and the design
-candidates), so its times are longer than a run alone. The times below are ngspice's own elapsed
-time for one core a run, from run G (machine otherwise idle) where the bench did not change, and
-from development runs alone on a core for the changed benches.
+ngspice's own elapsed time in run I, which had the 8-core machine to itself; the benches of a
+sign-off run share the cores.
 
 | Bench | Corners | Time a run | CPU | Source |
 |---|---|---|---|---|
-| pulser | typ, slow_cold, slow_hot, fast_hot | 47.3, 30.1, 29.6, 56.0 min | 163 min | run G (run H: 65.1, 48.4, 45.9, 72.3 min) |
-| power | typ | 2.1 min | 2.1 min | 2026-12-21, 08:37 UTC (run H: 5.6 min) |
-| doublet | typ | 0.4 min | 0.4 min | 2026-12-21, 08:37 UTC (run H: 0.9 min) |
-| imbalance | typ, 30 mismatch samples | about 35 s | 17 min | 2026-12-21, 09:35 UTC, two at a time |
-| powerdown | fast_hot, slow_hot | about 2 min | about 4 min | run G |
-| model | typ, slow_cold, slow_hot, fast_hot | about 1 min | about 5 min | run G |
-| logic | no corner | 4 s | 0.1 min | run G |
-| flow | no corner, on 2 cores | about 2 min | about 5 min | run G |
-| planted faults | powerdown at fast_hot, logic, model at four corners | about 5 min in all | about 7 min | run G (run H: 193 s) |
-| `signoff run signoff/core.toml` | four corners | 2 min in all | about 7 min | run G |
-| range (block bench, not in CI) | one corner | 15 to 24 min | 15 to 24 min | 2026-12-21, 09:20 to 10:33 UTC |
+| pulser | typ, slow_cold, slow_hot, fast_hot | 60.4, 57.6, 55.2, 67.4 min | 241 min | run I (run G: 47.3, 30.1, 29.6, 56.0 min) |
+| power | typ | 2.1 min | 2.1 min | run I |
+| doublet | typ | 0.4 min | 0.4 min | run I |
+| imbalance | typ, 30 mismatch samples | about 45 s | about 23 min | run I, 15:02 to 15:08 UTC |
+| powerdown | fast_hot, slow_hot | about 3 min | about 6 min | run I |
+| model | typ, slow_cold, slow_hot, fast_hot | about 2 min | about 8 min | run I |
+| logic | no corner | under 1 min | under 1 min | run I |
+| flow | no corner, on 2 cores | about 3 min | about 6 min | run I |
+| planted faults | powerdown at fast_hot, logic, model at four corners | 197 s in all | about 13 min | run I |
+| `signoff run signoff/core.toml` | four corners | about 3 min in all | about 8 min | run I |
+| range (block bench, not in CI) | one corner | 20 to 30 min | 20 to 30 min | 2026-12-21, 14:26 to 15:00 UTC, ten runs sharing the machine |
 
-`signoff run signoff/lompulse.toml` thus holds about 205 CPU minutes, within the 240 that a
-2-core machine holds in 120 minutes, and run G's idle timings put it near an hour on 8 cores,
-set by the pulser at fast_hot. The pulser bench is over the 30 minutes aimed at for one bench at
-every corner but the slow ones, because one search runs the ring for about 3 us at xtrtol 1, and
-no looser step setting holds the lobes within 2 ps (`doc/design_notes.rst`, "Time-step
-settings"). This is listed in `signoff/pending` (ci_time).
+The whole `.ci/run` took 77.9 minutes of wall time and 296 CPU minutes in run I. The pulser alone
+holds 241 CPU minutes, so a 2-core machine would need about two and a half hours, over the 120
+minutes CI may have: the pulser bench took about 1.9 times as long at the slow corners as in
+release 0.3, and the cause has not been traced. No looser step setting holds the lobes within
+2 ps (`doc/design_notes.rst`, "Time-step settings"). This is listed in `signoff/pending`
+(ci_time).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make doublet` | main job: the macro at code 12, where the typical search ends, answering one trigger through `signoff sim` at one corner (`CORNER=typ` by default), printing the doublet's figures and plotting it to `build/sim/doublet/typ/doublet.png`. It builds what it simulates and takes under a minute on a fresh clone |
+| `make doublet` | main job: the macro at code 5, where the typical search ends, answering one trigger through `signoff sim` at one corner (`CORNER=typ` by default), printing the doublet's figures and plotting it to `build/sim/doublet/typ/doublet.png`. It builds what it simulates and takes under a minute on a fresh clone |
 | `make check` | tests: `make deps`, then `make rtl` and `make test` |
 | `make deps` | installs numpy, scipy, pytest and matplotlib with pip into the interpreter that `PYTHON` names (default `python3`) |
 | `make test` | runs the tests of the measurement code, the logic and the scripts (pytest) and installs nothing |
@@ -145,15 +154,15 @@ settings"). This is listed in `signoff/pending` (ci_time).
 | `make model` | the model bench at the four locked corners into `build/sim/model`, then the model's records (`doc/model_*.png` and `.csv`) |
 | `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`), the range bench among them |
 | `make crossed` | every block bench at fast_low, slow_high and slow_cold, with the figures in `build/crossed/crossed-DATE.txt` |
-| `make drift` | the lobes at code 12 with VDD stepped by 5 % at each locked corner, for the error budget |
+| `make drift` | the lobes at code 5 with VDD stepped by 5 % at each locked corner, for the error budget |
 | `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of its rows |
 | `make plots` | the datasheet plots in `doc/` from the pulser waveforms of a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/lompulse/spec`), each naming `RUN_NAME` |
 
-`make doublet CORNER=fast_hot` runs the main job at another corner, still at code 12, which is
+`make doublet CORNER=fast_hot` runs the main job at another corner, still at code 5, which is
 not the code the search ends at there. The doublet bench's run folder, with the deck, its log and
 the waveform `doublet.raw`, is `build/sim/doublet/CORNER/spec/doublet/CORNER`. `make pulser`
 starts in a 100 us power-down, wakes, aborts one search with a PD pulse and runs one whole search
-before its three armed triggers, and takes about 47 minutes at typ on one core (run G). Every
+before its three armed triggers, and takes about 60 minutes at typ on one core (run I). Every
 target that simulates builds the cosimulated logic and the layout first, and `make signoff` the
 flow's netlist too. `make check` takes under a minute once the packages are installed.
 
@@ -169,13 +178,15 @@ that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something fail
 CI (`.ci/run`) builds the layout and the logic, runs the tests and then `signoff run` on each
 configuration, and prints the pending list.
 
-In run H (2026-12-21, 10:06 to 11:28 UTC), `signoff run signoff/core.toml` ended with
-`SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff run
-signoff/lompulse.toml` with `SIGNOFF OPEN lompulse (not signed off): 2 passed; open: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 19 of 20
-items, and the one failing row, trim_search at the slow corners, is in `signoff/pending`. Its three
-planted faults were caught. `.ci/run` exited with 0 after 172 tests passed. The commits after
-0587b64 add the range bench, which CI does not run, and change only documents and the reasons of
+In run I (2026-12-21, 14:55 to 16:13 UTC), `signoff run signoff/core.toml` ended with
+`SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`, and `signoff run
+signoff/lompulse.toml` with `SIGNOFF PASS lompulse: 2 passed; not applicable: lock, logic,
+liberty, arcs, reference, rebuilt, goals`. Its spec check passed 20 of 20 items and its three
+planted faults were caught. The clean clone had no `../shared` beside it, so the lock check was
+not applicable there; `signoff run signoff/lompulse.toml --only lock` in the working copy passed
+2 of 2 items. `.ci/run` exited with 0 after 175 tests passed. `signoff/pending` now holds only
+the project's own rows, the plan's rules that release 0.4 does not meet yet. The commits after
+df9bc0a change only documents, the records of `make model` and `make plots`, and the reasons of
 `signoff/pending`.
 
 ## Requirements
