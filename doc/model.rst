@@ -171,6 +171,7 @@ and file names the runs its parameters came from. The records in ``doc/`` were m
      - extracted core in the model bench's runs
 
 The train's spectrum is taken over whole periods from the first trigger, so its lines fall on the
-1 MHz bins. The transistor figures at typ for comparison are 84.2 % in band (pulser bench) and
-25.49 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both
-from run G.
+1 MHz bins. The transistor figures at typ for comparison are 91.3 % in band (pulser bench) and
+28.15 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both
+from run I. The model bench in run I gave the same parameters and lobes as the ``make model``
+above, to every digit printed.
