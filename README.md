@@ -164,7 +164,9 @@ the waveform `doublet.raw`, is `build/sim/doublet/CORNER/spec/doublet/CORNER`. `
 starts in a 100 us power-down, wakes, aborts one search with a PD pulse and runs one whole search
 before its three armed triggers, and takes about 60 minutes at typ on one core (run I). Every
 target that simulates builds the cosimulated logic and the layout first, and `make signoff` the
-flow's netlist too. `make check` takes under a minute once the packages are installed.
+flow's netlist too. `make check` takes under a minute once the packages are installed. On a fresh
+clone of release 0.4 with an empty HOME (2026-12-21, 16:16 UTC) `make doublet` took 46 s, layout
+build included, and `make check` 33 s with 175 tests passed.
 
 ## Sign-off
 
