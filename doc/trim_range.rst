@@ -168,7 +168,7 @@ at codes 2 and 29: half the ring period is fitted to F + S/(12 + code), solved f
      - -28.2 / -38.3
      - 108.7
      - 14.3 (2)
-     - not finished
+     - 326.6, 596.4, -18.4
      - 14.25 (2.25)
      - 33.1
    * - typ
@@ -190,7 +190,7 @@ at codes 2 and 29: half the ring period is fitted to F + S/(12 + code), solved f
      - -55.0 / -51.8
      - 167.5
      - 19.1 (7)
-     - not finished
+     - 323.7, 590.7, -28.7
      - 19.47 (7.47)
      - 19.9
    * - slow_cold
