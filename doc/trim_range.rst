@@ -128,8 +128,8 @@ Range of release 0.4
 --------------------
 
 Range bench on the cells of release 0.4 and the extracted core, ``signoff sim
-benches/blocks/blocks.toml range`` at each corner, 2026-12-21, 14:26 to 15:00 UTC, about 20 to
-30 minutes a corner on one core while up to ten runs shared the machine. Ring count is periods
+benches/blocks/blocks.toml range`` at each corner, 2026-12-21, 14:26 to 14:55 UTC, 20 to
+29 minutes a corner on one core while up to ten runs shared the machine. Ring count is periods
 in 400 ns, lobe and rise are in ps, and the differences are the lobe at P or the rise less half
 the ring period at the same code. The last two columns are worked from the printed search counts
 at codes 2 and 29: half the ring period is fitted to F + S/(12 + code), solved for the target of

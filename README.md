@@ -131,7 +131,7 @@ sign-off run share the cores.
 | flow | no corner, on 2 cores | about 3 min | about 6 min | run I |
 | planted faults | powerdown at fast_hot, logic, model at four corners | 197 s in all | about 13 min | run I |
 | `signoff run signoff/core.toml` | four corners | about 3 min in all | about 8 min | run I |
-| range (block bench, not in CI) | one corner | 20 to 30 min | 20 to 30 min | 2026-12-21, 14:26 to 15:00 UTC, ten runs sharing the machine |
+| range (block bench, not in CI) | one corner | 20 to 29 min | 20 to 29 min | 2026-12-21, 14:26 to 14:55 UTC, ten runs sharing the machine |
 
 The whole `.ci/run` took 77.9 minutes of wall time and 296 CPU minutes in run I. The pulser alone
 holds 241 CPU minutes, so a 2-core machine would need about two and a half hours, over the 120
