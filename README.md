@@ -116,8 +116,8 @@ the built GDS by `layout/plot.py`.
 
 ### Bench times
 
-ngspice's own elapsed time in run I, which had the 8-core machine to itself; the benches of a
-sign-off run share the cores.
+ngspice's own elapsed time in run I, or the times of its run folders' files where ngspice prints
+none; run I had the 8-core machine to itself, and the benches of a sign-off run share its cores.
 
 | Bench | Corners | Time a run | CPU | Source |
 |---|---|---|---|---|
@@ -187,7 +187,8 @@ liberty, arcs, reference, rebuilt, goals`. Its spec check passed 20 of 20 items 
 planted faults were caught. The clean clone had no `../shared` beside it, so the lock check was
 not applicable there; `signoff run signoff/lompulse.toml --only lock` in the working copy passed
 2 of 2 items. `.ci/run` exited with 0 after 175 tests passed. `signoff/pending` now holds only
-the project's own rows, the plan's rules that release 0.4 does not meet yet. The commits after
+the project's own rows: the plan's rules that release 0.4 does not meet yet and the open items
+of the benches (logic_power_in_pulser, ci_time). The commits after
 df9bc0a change only documents, the records of `make model` and `make plots`, and the reasons of
 `signoff/pending`.
 
