@@ -16,8 +16,8 @@ from measurements import model
 from measurements.waveform import WaveformError
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
-# the lobe that the search's target count is set for, from the typical range run on the extracted
-# core (trim range, "Range of release 0.4")
+# the lobe that the search's target count is set for at typ (architecture, "Budgets"); the count
+# itself comes from the model bench's typical runs (rtl/trim_ctrl.sv, TARGET)
 TARGET_LOBE_PS = 585.0
 BAND_HZ = (100e6, 960e6)
 TRAIN_RATE_HZ = 1e6

@@ -93,4 +93,3 @@ def final_count(time, ring, clock_edges, pulses, level):
     if final is None:
         return None
     return ring_count(time, ring, level, *final)
-

@@ -135,4 +135,3 @@ def test_final_count_without_verify_count():
 def test_final_count_without_ring():
     time, ring, code, clock, pulses = _search(400e-9 / 305, 400e-9 / 311)
     assert trim.final_count(time, np.zeros_like(ring), clock, pulses, 0.6) is None
-
