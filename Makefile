@@ -3,14 +3,14 @@ PYTHON ?= python3
 CONFIG := signoff/lompulse.toml
 BLOCK_CONFIG := benches/blocks/blocks.toml
 RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv rtl/trim_cosim_macro.sv
-BLOCKS = $(shell awk -F'"' '/^\[\[/ { section = $$0 } section == "[[bench]]" && /^name *=/ { print $$2 }' $(BLOCK_CONFIG))
+BLOCKS = $(shell awk -F'"' '/^\[\[/ { section = $$0 } section == "[[bench]]" && /^name *=/ && $$2 != "pulser" { print $$2 }' $(BLOCK_CONFIG))
 CROSSED := fast_low,slow_high,slow_cold
 RUN := build/sim
 
 # matplotlib needs a writable configuration folder, and HOME may be empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all deps rtl test check doublet pulser blocks crossed drift model signoff plots clean logic
+.PHONY: all deps rtl test check doublet pulser pulser_crossed blocks crossed drift model signoff plots clean logic
 
 all: rtl
 
@@ -48,6 +48,22 @@ pulser: rtl layout
 	signoff sim $(CONFIG) pulser --corner $(CORNER) -j 1 --out $(RUN)/pulser/$(CORNER)
 	$(PYTHON) -m measurements.pulser --dir $(RUN)/pulser/$(CORNER)/spec/pulser/$(CORNER) \
 	  --plot $(RUN)/pulser/$(CORNER)/doublet.png
+
+# the whole pulser with its search at the crossed corners, one core each, with the figures in one
+# dated file
+PULSER_CROSSED := fast_low slow_high
+
+pulser_crossed: rtl layout
+	mkdir -p build/crossed
+	status=0; result=build/crossed/pulser-$$(date -u +%Y-%m-%d).txt; \
+	echo "pulser at $(PULSER_CROSSED), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > $$result; \
+	pids=""; for corner in $(PULSER_CROSSED); do \
+	  signoff sim $(BLOCK_CONFIG) pulser --corner $$corner -j 1 --out $(RUN)/pulser_crossed/$$corner \
+	    > build/crossed/pulser-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach corner,$(PULSER_CROSSED),build/crossed/pulser-$(corner).log) >> $$result; \
+	echo "written $$result"; exit $$status
 
 blocks: rtl layout
 	for block in $(BLOCKS); do \

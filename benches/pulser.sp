@@ -6,8 +6,8 @@ pulser: whole transmitter waking from a long power-down, an aborted and a whole 
 * schedule
 * TRIG rises inside the 100 us power-down and is held across the wake and the aborted search.
 * RST_N rises right after PD falls, and the PD pulse lands in the first count window (102.05 to
-* 102.45 us with 13 settling cycles). The whole search after it raises READY 200 cycles later, at
-* about 112.3 us. TRIG falls and rises again during that search and is held across READY, so no
+* 102.45 us with 13 settling cycles). The whole search after it raises READY 152 cycles later, at
+* about 110 us. TRIG falls and rises again during that search and is held across READY, so no
 * edge before the armed triggers may fire. The measurement finds the search from RING_EN and READY.
 .param t_held=50u t_wake=100u t_rst=100.1u t_abort=102.1u t_abort_end=102.3u
 .param t_search_low=104u t_search_trig=107u t_held_end=113.5u

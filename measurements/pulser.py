@@ -14,7 +14,7 @@ from measurements import doublet, trim
 from measurements.waveform import WaveformError, crossings, read_raw, read_schedule, require
 
 TRIGGER_WINDOW_S = 5e-9
-# READY rises a settling time (13 clock cycles) after the verify count
+# READY rises a settling time (13 clock cycles) after the last count
 READY_AFTER_SEARCH_S = 1e-6
 SCHEDULE_KEYS = ("fire", "vdd")
 TARGET_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "trim_ctrl.sv"
@@ -72,13 +72,12 @@ def figures(waves, schedule, target):
     if not completed:
         result.append(("trim_error_steps", trim.DEGENERATE))
     for pulses in completed:
-        error, code = trim.search_error(time, waves["v(ring)"], waves["code"], clock_edges, pulses,
-                                        target, level)
+        error, code, count = trim.search_error(time, waves["v(ring)"], waves["code"], clock_edges,
+                                               pulses, target, level)
         result.append(("trim_error_steps", error))
         if code is not None:
             result.append(("final_code", code))
         # the ring's half period at the final code, which the lobes track
-        count = trim.final_count(time, waves["v(ring)"], clock_edges, pulses, level)
         if count is not None:
             result.append(("final_count", count))
             result.append(("final_half_ring_ps", trim.WINDOW_S / count / 2 * 1e12))

@@ -7,8 +7,11 @@ WINDOW_S = 400e-9
 # RING_EN is high once for each count: the window opens on the clock edge that raises RING_EN
 # and closes eight edges later, one edge before RING_EN falls
 WINDOW_EDGES = 8
-# a search counts five trials, the final code and the code above it
-COUNTS = 7
+# a search counts its five trials, and code 0 once more when it dropped every trial
+TRIALS = 5
+# CODE holds the search's answer from the read two cycles after the last window, long before
+# READY rises 13 settling cycles later
+FINAL_CODE_AFTER_S = 0.3e-6
 # RING_EN pulses closer than this belong to one search: the windows of a search are about 0.7 us
 # apart with 13 settling cycles, and a new search first waits at least 37 cycles (1.85 us)
 SEARCH_GAP_S = 1.3e-6
@@ -61,35 +64,38 @@ def window(clock_edges, pulse):
     return before[-1], after[last]
 
 
+def search_counts(time, ring, code, clock_edges, pulses, level):
+    """The final code of one search and the ring's count at each code that it counted.
+
+    Returns (None, {}) for a search with the wrong number of counts, a window cut short, or a
+    code counted twice. code is the CODE bus as a number against time.
+    """
+    if len(pulses) not in (TRIALS, TRIALS + 1):
+        return None, {}
+    counts = {}
+    for pulse in pulses:
+        span = window(clock_edges, pulse)
+        if span is None:
+            return None, {}
+        trial = round(float(np.interp(0.5 * sum(span), time, code)))
+        if trial in counts:
+            return None, {}
+        counts[trial] = ring_count(time, ring, level, *span)
+    final = round(float(np.interp(pulses[-1][1] + FINAL_CODE_AFTER_S, time, code)))
+    return final, counts
+
+
 def search_error(time, ring, code, clock_edges, pulses, target, level):
-    """Trim error of one search, given its RING_EN pulses.
+    """Trim error, final code and the ring's count at the final code, of one search.
 
-    The last two counts must be the final code and the code above it; a search that skipped its
-    verify count, or stopped short, is degenerate. code is the CODE bus as a number against time.
+    N(CODE) and N(CODE+1) come from the windows in which the search counted those codes: the
+    last kept trial and the last dropped one, or code 0 and the trial at code 1. A search that
+    ended at code 31, or at code 0 above the target, has no step and is degenerate.
     """
-    if len(pulses) != COUNTS:
-        return DEGENERATE, None
-    final, verify = window(clock_edges, pulses[-2]), window(clock_edges, pulses[-1])
-    if final is None or verify is None:
-        return DEGENERATE, None
-    final_code = round(float(np.interp(0.5 * sum(final), time, code)))
-    verify_code = round(float(np.interp(0.5 * sum(verify), time, code)))
-    if verify_code != final_code + 1:
-        return DEGENERATE, final_code
-    count = ring_count(time, ring, level, *final)
-    count_next = ring_count(time, ring, level, *verify)
-    return error_steps(target, count, count_next), final_code
-
-
-def final_count(time, ring, clock_edges, pulses, level):
-    """Ring periods in 400 ns in the final code's window of a whole search, or None.
-
-    The final window is the one before the verify count, so a search without its seven counts
-    has none.
-    """
-    if len(pulses) != COUNTS:
-        return None
-    final = window(clock_edges, pulses[-2])
+    final, counts = search_counts(time, ring, code, clock_edges, pulses, level)
     if final is None:
-        return None
-    return ring_count(time, ring, level, *final)
+        return DEGENERATE, None, None
+    count = counts.get(final)
+    if final == 0 and count is not None and count > target:
+        return DEGENERATE, final, count
+    return error_steps(target, count, counts.get(final + 1)), final, count

@@ -21,7 +21,7 @@ module trim_ctrl #(
 
   // phase is Gray coded so the decoded window and clear never glitch
   localparam logic [1:0] SETTLE = 2'b00, COUNT = 2'b01, HOLD = 2'b11, READ = 2'b10;
-  localparam logic [2:0] FINAL = 3'd5, VERIFY = 3'd6, STOP = 3'd7;
+  localparam logic [2:0] LAST_TRIAL = 3'd4, ZERO = 3'd5, STOP = 3'd7;
   // the wake wait before the first count is WAKE_CYCLES + SETTLE_CYCLES; the bias comes within
   // 0.1 of a code step 14.8 cycles after PD falls at worst (code 4, fast_hot, reference at 4.5 uA)
   localparam int WAKE_CYCLES = 24, COUNT_CYCLES = 8;
@@ -47,7 +47,7 @@ module trim_ctrl #(
   logic [2:0] step;
   logic [TIMER_BITS-1:0] timer;
   logic [1:0] phase;
-  logic       ring_enable, ready, trim_ok, final_below;
+  logic       ring_enable, ready, trim_ok;
 
   logic       window, clear;
   logic [1:0] window_sync;
@@ -96,7 +96,12 @@ module trim_ctrl #(
   assign count = {counter, divider[1], divider[1] ^ divider[0]};
   assign below = count <= TARGET;
 
-  // successive approximation, final count and verify count
+  // Successive approximation. The last kept trial is the final code and the last dropped trial is
+  // the code above it, so the search has already counted both sides of the target, and TRIM_OK
+  // follows from its own decisions. A recount of either code could land one period on the other
+  // side of the target, because one code moves the count by only 2 to 3 periods at the slow
+  // corners. Code 0 is never a trial, so it is counted once when every trial was dropped, and a
+  // search that kept every trial has no code above it.
   always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) begin
       code        <= 5'b10000;
@@ -106,7 +111,6 @@ module trim_ctrl #(
       ring_enable <= 1'b0;
       ready       <= 1'b0;
       trim_ok     <= 1'b0;
-      final_below <= 1'b0;
     end else if (step == STOP) begin
       if (timer != 0) timer <= timer - 1'b1;
       else ready <= 1'b1;
@@ -129,22 +133,20 @@ module trim_ctrl #(
         READ: begin
           phase <= SETTLE;
           timer <= SETTLE_LOAD;
-          if (step < FINAL) begin
-            if (!below) code[3'd4 - step] <= 1'b0;
-            if (step != 3'd4) code[3'd3 - step] <= 1'b1;
-            step <= step + 3'd1;
-          end else if (step == FINAL) begin
-            final_below <= below;
-            if (code == 5'd31 || (code == 5'd0 && !below)) begin
-              step <= STOP;
-            end else begin
-              code <= code + 5'd1;
-              step <= VERIFY;
-            end
-          end else begin
-            trim_ok <= final_below && !below;
-            code    <= code - 5'd1;
+          if (step == ZERO) begin
+            trim_ok <= below;
             step    <= STOP;
+          end else begin
+            if (!below) code[3'd4 - step] <= 1'b0;
+            if (step != LAST_TRIAL) begin
+              code[3'd3 - step] <= 1'b1;
+              step <= step + 3'd1;
+            end else if (!below && code == 5'd1) begin
+              step <= ZERO;
+            end else begin
+              trim_ok <= !(below && code == 5'd31);
+              step    <= STOP;
+            end
           end
         end
       endcase

@@ -54,9 +54,8 @@ def test_good_schedule():
 
 
 def _bench_waves():
-    # three doublets, and one search whose RING_EN pulses once for each of its seven counts,
-    # 23 cycles apart as with 13 settling cycles, with known ring periods in the final and
-    # verify windows
+    # three doublets, and one search whose RING_EN pulses once for each of its five trials, 23
+    # cycles apart as with 13 settling cycles; it keeps code 15 at 305 periods and drops 16 at 311
     step = 5e-12
     clock_period = 50e-9
     time = np.arange(0, 10.2e-6, step)
@@ -64,17 +63,17 @@ def _bench_waves():
     clock_edges = np.arange(clock_period / 2, 10.2e-6, clock_period)
     ring = np.zeros_like(time)
     ring_enable = np.zeros_like(time)
-    code = np.full_like(time, 15.0)
-    for index in range(7):
+    trials = [(16, 311), (8, 281), (12, 293), (14, 299), (15, 305)]
+    code = np.full_like(time, 16.0)
+    for index, (trial, count) in enumerate(trials):
         edge = 40 + 23 * index
         rise = clock_edges[edge] + 1e-9
         start, stop, fall = clock_edges[edge], clock_edges[edge + 8], clock_edges[edge + 9] + 1e-9
         ring_enable[(time >= rise) & (time < fall)] = 1.2
-        period = 400e-9 / (305 if index != 6 else 311)
+        period = 400e-9 / count
         inside = (time >= start) & (time < stop)
         ring[inside] = np.where(((time[inside] - start) / period) % 1.0 < 0.5, 1.2, 0.0)
-        if index == 6:
-            code[(time >= rise - clock_period) & (time < fall + clock_period)] = 16
+        code[time >= fall + clock_period] = trials[index + 1][0] if index + 1 < len(trials) else 15
     ready = np.where(time >= fall + 2 * clock_period, 1.2, 0.0)
     fires = [9.9e-6, 10.0e-6, 10.1e-6]
     differential = sum(make_doublet(time, fire + 0.3e-9) for fire in fires)

@@ -67,8 +67,9 @@ def search(folder, settings):
 
 
 def expected_cycles(settle):
-    # one settling wait ahead of each of the seven counts and one before READY
-    return WAKE_CYCLES + 8 * settle + 7 * (COUNT_CYCLES + 2)
+    # one settling wait ahead of each of the five trials and one before READY; code 10 needs no
+    # count of code 0
+    return WAKE_CYCLES + 6 * settle + 5 * (COUNT_CYCLES + 2)
 
 
 @pytest.mark.parametrize("settle", [2, 12, 40])
@@ -80,7 +81,7 @@ def test_search_time(tmp_path, settle):
 
 def test_default_settling(tmp_path):
     cycles, code, trim_ok = search(tmp_path, ".TARGET(10'd301)")
-    settle, remainder = divmod(cycles - expected_cycles(0), 8)
+    settle, remainder = divmod(cycles - expected_cycles(0), 6)
     assert remainder == 0
     assert settle > MEASURED_SETTLING
     assert (code, trim_ok) == (10, 1)

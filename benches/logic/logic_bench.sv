@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module logic_bench;
-  localparam int HARNESSES = 11;
+  localparam int HARNESSES = 12;
   localparam real TIMEOUT_PS = 2.0e9;
 
   integer failures[HARNESSES];
@@ -13,6 +13,8 @@ module logic_bench;
   logic_harness #(.NAME("default ring, target 373"), .TARGET(10'd373)) high_target (failures[2], done[2]);
   logic_harness #(.NAME("default ring, target 500"), .TARGET(10'd500)) above_range (failures[3], done[3]);
   logic_harness #(.NAME("default ring, target 200"), .TARGET(10'd200)) below_range (failures[4], done[4]);
+  // code 0 is no trial, so it is counted once after the trials
+  logic_harness #(.NAME("default ring, target 260"), .TARGET(10'd260)) code_zero (failures[11], done[11]);
 
   // fast ring: code 6 at target 340
   logic_harness #(.NAME("fast ring, target 340"), .FIXED_PS(150.0), .STARVED_PS(16000.0), .BASE_UNITS(30.0),

@@ -108,7 +108,6 @@ module logic_harness #(
       force dut.ring_enable = 'x;
       force dut.ready = 'x;
       force dut.trim_ok = 'x;
-      force dut.final_below = 'x;
       force dut.window_sync = 'x;
       force dut.divider = 'x;
       force dut.counter = 'x;
@@ -122,7 +121,6 @@ module logic_harness #(
       release dut.ring_enable;
       release dut.ready;
       release dut.trim_ok;
-      release dut.final_below;
       release dut.window_sync;
       release dut.divider;
       release dut.counter;
@@ -207,7 +205,7 @@ module logic_harness #(
   endtask
 
   task automatic check_search(input string label);
-    int final_code, expected_cycles;
+    int final_code, expected_cycles, answer, below, above;
     bit kept, clean;
 
     wait_ready(label);
@@ -217,7 +215,7 @@ module logic_harness #(
 
     if (tx_en !== 1'b1 || ring_en !== 1'b0)
       fail(label, $sformatf("TX_EN %b RING_EN %b after READY", tx_en, ring_en));
-    if (windows != 6 && windows != 7) begin
+    if (windows != 5 && windows != 6) begin
       fail(label, $sformatf("%0d count windows", windows));
       return;
     end
@@ -231,31 +229,36 @@ module logic_harness #(
 
     // successive approximation from the counts it made
     if (window_code[0] != 16) fail(label, $sformatf("first trial at code %0d", window_code[0]));
+    answer = window_code[0];
     for (int i = 0; i < 5; i++) begin
-      int next = window_code[i];
-      if (window_count[i] > TARGET) next &= ~(1 << (4 - i));
-      if (i < 4) next |= 1 << (3 - i);
-      if (window_code[i+1] != next)
-        fail(label, $sformatf("trial %0d at code %0d, expected %0d", i + 1, window_code[i+1], next));
+      answer = window_code[i];
+      if (window_count[i] > TARGET) answer &= ~(1 << (4 - i));
+      if (i < 4) answer |= 1 << (3 - i);
+      if (i < 4 && window_code[i+1] != answer)
+        fail(label, $sformatf("trial %0d at code %0d, expected %0d", i + 1, window_code[i+1], answer));
     end
+    if (final_code != answer)
+      fail(label, $sformatf("CODE %0d after READY, the trials give %0d", final_code, answer));
 
-    // final count at the kept code, verify count at the next one, code restored
-    if (final_code != window_code[5])
-      fail(label, $sformatf("CODE %0d after READY, final count at %0d", final_code, window_code[5]));
-    if (windows == 7) begin
-      if (window_code[6] != window_code[5] + 1)
-        fail(label, $sformatf("verify at code %0d after final %0d", window_code[6], window_code[5]));
-      if (trim_ok !== (window_count[5] <= TARGET && window_count[6] > TARGET))
-        fail(label, $sformatf("TRIM_OK %b for counts %0d and %0d", trim_ok, window_count[5], window_count[6]));
-    end else begin
-      if (!(window_code[5] == 31 || (window_code[5] == 0 && window_count[5] > TARGET)))
-        fail(label, $sformatf("no verify count at code %0d", window_code[5]));
-      if (trim_ok !== 1'b0) fail(label, "TRIM_OK high without a verify count");
+    // TRIM_OK from the trials' own counts at the final code and the one above it; code 0 is
+    // counted once after the trials, and code 31 has no code above it
+    below = -1;
+    above = -1;
+    for (int i = 0; i < windows; i++) begin
+      if (window_code[i] == final_code) below = window_count[i];
+      if (window_code[i] == final_code + 1) above = window_count[i];
     end
+    if (windows == 6 && (final_code != 0 || window_code[5] != 0))
+      fail(label, $sformatf("sixth count at code %0d with CODE %0d", window_code[5], final_code));
+    if (windows == 5 && final_code == 0)
+      fail(label, "no count at code 0");
+    if (trim_ok !== (below >= 0 && below <= int'(TARGET) && above > int'(TARGET)))
+      fail(label, $sformatf("TRIM_OK %b for counts %0d and %0d at codes %0d and %0d", trim_ok, below, above,
+                            final_code, final_code + 1));
 
     // the answer the ring model gives
     if (nominal(31) + spread(31) < TARGET) begin
-      if (final_code != 31 || trim_ok !== 1'b0 || windows != 6)
+      if (final_code != 31 || trim_ok !== 1'b0 || windows != 5)
         fail(label, $sformatf("range exhausted at the top, CODE %0d TRIM_OK %b", final_code, trim_ok));
     end else if (nominal(0) - spread(0) > TARGET) begin
       if (final_code != 0 || trim_ok !== 1'b0 || windows != 6)
@@ -267,8 +270,8 @@ module logic_harness #(
           nominal(final_code + 1) - spread(final_code + 1) > TARGET;
       if (!kept)
         fail(label, $sformatf("CODE %0d counts %.1f against target %0d", final_code, nominal(final_code), TARGET));
-      else if (clean && (trim_ok !== 1'b1 || windows != 7))
-        fail(label, $sformatf("TRIM_OK %b with %0d windows at a clean code %0d", trim_ok, windows, final_code));
+      else if (clean && trim_ok !== 1'b1)
+        fail(label, $sformatf("TRIM_OK %b at a clean code %0d", trim_ok, final_code));
     end
 
     // wake wait, a settling wait before each count and before READY, two cycles after each window
