@@ -40,7 +40,9 @@ adac [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
 
 * whole trim logic in icarus behind its bridges, logic_power's function included, for the pulser
 * deck: with logic_power's kit cells on the clock the transient stopped at the slow corners. The
-* pulser sees it through kit buffers on every output and on RING, with the pads of READY and TRIM_OK
+* macro's blocks see it through kit buffers on every output that they take and on RING. READY and
+* TRIM_OK leave the macro, so their bridges drive the pads alone, which keeps eight kit devices
+* out of every time point
 .subckt bench_logic CLK RST_N PD RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN READY TRIM_OK
 + VDD VSS
 xbin ring_in RING VDD VSS sg13g2_buf_1
@@ -49,7 +51,7 @@ aadc [CLK RST_N PD ring_in] [clk_d rst_n_d pd_d ring_d] bench_macro_in
 alogic [clk_d rst_n_d pd_d ring_d] [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
 + bench_macro_logic
 adac [c4_d c3_d c2_d c1_d c0_d ring_en_d tx_en_d ready_d trim_ok_d]
-+ [c4_l c3_l c2_l c1_l c0_l ring_en_l tx_en_l ready_l trim_ok_l] bench_macro_out
++ [c4_l c3_l c2_l c1_l c0_l ring_en_l tx_en_l READY TRIM_OK] bench_macro_out
 xb4 CODE4 c4_l VDD VSS sg13g2_buf_1
 xb3 CODE3 c3_l VDD VSS sg13g2_buf_1
 xb2 CODE2 c2_l VDD VSS sg13g2_buf_1
@@ -57,8 +59,6 @@ xb1 CODE1 c1_l VDD VSS sg13g2_buf_1
 xb0 CODE0 c0_l VDD VSS sg13g2_buf_1
 xbring RING_EN ring_en_l VDD VSS sg13g2_buf_1
 xbtx TX_EN tx_en_l VDD VSS sg13g2_buf_1
-xbready READY ready_l VDD VSS sg13g2_buf_1
-xbok TRIM_OK trim_ok_l VDD VSS sg13g2_buf_1
 cready READY VSS 20f
 ctrim_ok TRIM_OK VSS 20f
 
