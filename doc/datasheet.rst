@@ -102,14 +102,18 @@ that. A larger code gives more starving current and a larger count. A bit is kep
 is at or below the target of 331 ring periods, so the search ends on the largest code whose ring
 is no faster than the target.
 
-The search then counts once at the final code and once at the code above it, restores the final
-code and raises TRIM_OK when the two counts lie on either side of the target. Where the final code
-is 31 with the count still below the target, or 0 with the count above it, there is no code to
-verify, so the verify count is skipped and TRIM_OK stays low. READY and TX_EN rise 14 cycles after
-RING_EN falls for the last time in either case, and trim_ctrl then gates its clock off.
+The final code is the last trial that was kept, and the code above it is the last trial that
+was dropped, so the search has counted both sides of the target by the time the trials end and
+raises TRIM_OK from those two counts without counting again. A second count of either code could
+land one ring period on the other side of the target, because a code moves the count by only two
+or three periods at the slow corners. Code 0 is never a trial, so when every trial is dropped the
+search counts code 0 once more and raises TRIM_OK only if that count is at or below the target.
+When every trial is kept, the search ends at code 31 with no code above it and TRIM_OK stays low.
+READY and TX_EN rise 14 cycles after RING_EN falls for the last time, and trim_ctrl then gates its
+clock off.
 
-A whole search takes about 200 CLK cycles (10 us at 20 MHz), and one with the verify count
-skipped about 23 cycles less. PD aborts a search at any point, and the search that follows PD
+A whole search takes 152 CLK cycles (7.6 us at 20 MHz), and one that counts code 0 again 175.
+PD aborts a search at any point, and the search that follows PD
 falling starts again from the reset synchronizer.
 
 .. image:: search_typ.png
