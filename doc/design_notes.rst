@@ -898,9 +898,9 @@ TRIM_OK low after a search that ended within a step
    0.03 steps, but TRIM_OK stayed low (1.1e-9 and 8.3e-8 of VDD). The verify counted the final
    code and the code above it again in two more windows. At the slow corners one code moves the
    count by only 2 to 3 periods (328, 330 and 332 to 333 at codes 20, 21 and 22 at slow_hot), a
-   400 ns window quantises to one period, and the bias that each window starts from differs
-   with the code before it, so a second count of a code within a period of the target can land
-   on the other side of it. Fix: the final code is the last kept trial and the code above it the
+   400 ns window quantises to one period, and the same code counted in two windows differed by
+   one period, so a second count of a code within a period of the target can land on the other
+   side of it. Fix: the final code is the last kept trial and the code above it the
    last dropped one, so the trials have already counted both sides, and TRIM_OK comes from them.
    Only code 0, which is never a trial, is counted once more when every trial was dropped. This
    also takes two of the seven windows out of each search. The logic bench checks TRIM_OK against
