@@ -116,7 +116,7 @@ build/layout/core_pex.spice: build/layout/core.gds $(patsubst cells/%,build/layo
 
 # the imbalance bench's core: the same extraction with every finger its own device, because m
 # copies share one width and length mismatch draw
-CORE_BLOCKS := xline1_ xline2_ xglitch_ xbridge_ xarm_ xring_ xdsel_ xdring_ b_gap
+CORE_BLOCKS := xline1_ xline2_ xglitch_ xbridge_ xarm_ xring_ xdring_ b_gap
 
 build/layout/core_fingers.spice: build/layout/core_pex.spice layout/merge.py
 	$(PYTHON) layout/merge.py $(addprefix --keep ,$(CORE_BLOCKS)) --name core_fingers \

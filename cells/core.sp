@@ -18,11 +18,11 @@ xgp2 b_gap b_gap_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ drives two armed nan
 xring b RING VDD VSS ring_buf
 
 * dummy loads on c, matching what b drives besides the glitch generator
-xdsel c VDD c VSS dummy_tap VDD VSS delay_select
+xdsel c VDD VSS dummy_select
 xdring c dummy_ring VDD VSS ring_buf
 
 * glitch generator and bridge
-xglitch A_IN b b_gap c arm p n VDD VSS glitch_gen
+xglitch A_IN b b_gap c arm PD p n VDD VSS glitch_gen
 xbridge p n PD OUTP OUTN VDD VSS hbridge
 
 * wire loads (estimate)

@@ -38,7 +38,7 @@ start-up and at each wake.
                  +-+---------+-+--> READY, TRIM_OK
 
 The core (both delay lines, the input selects, the arm latch, the ring buffer, the glitch
-generator and the H-bridge) is drawn as one cell of 277.2 by 55.7 um, with the starving devices
+generator and the H-bridge) is drawn as one cell of 319.0 by 55.7 um, with the starving devices
 of the two lines interleaved in common-centroid order. The trigger buffer, the
 bias bank and logic_power are added at the top level (``cells/pulser.sp``).
 
@@ -362,11 +362,14 @@ Power-down
 ----------
 
 The power-down figure is the supply current plus the IREF pin current, averaged over two whole
-CLK periods after 21 us of PD, with CLK running for the last 0.5 us. In run I it holds the analog
-blocks, the IREF pin, logic_power and its header, and the flow's netlist of the switched logic
-as kit-cell transistors on the virtual supply. The switched domain powers up with VDD and in
-reset before PD rises, so no search and no pulse run in this testbench, and the state after a
-search is covered by the 100 us power-down at the start of the pulser testbench.
+CLK periods 22 us and again 72 us after the start, with PD high from the start and CLK running
+for eight periods ahead of each average. It holds the analog blocks, the IREF pin, logic_power
+and its header, and the flow's netlist of the switched logic as kit-cell transistors on the
+virtual supply. The cut rails of the bridge and the glitch generator, the virtual supply and the
+outputs start at the values of a dc solve, because the rails settle over milliseconds (design
+notes, "Power-down figure read before the rails settled"). No search and no pulse run in this
+testbench, and the state after a search is covered by the 100 us power-down at the start of the
+pulser testbench.
 
 .. list-table::
    :header-rows: 1
@@ -377,16 +380,18 @@ search is covered by the 100 us power-down at the start of the pulser testbench.
      - IREF pin
      - Virtual supply of the switched logic
    * - fast_hot
-     - 931.9 nA
+     - 880.9 nA
      - 7.0 nA
      - 3.6 mV
    * - slow_hot
-     - 29.2 nA
+     - 34.0 nA
      - 0.3 nA
-     - 817 mV
+     - 3.3 mV
 
-At slow_hot the virtual supply is still at 817 mV at the end of the run, so the switched logic
-there is only partly unpowered. The budget below is kept at fast_hot, where the limit applies.
+The figures are from 2026-12-21, 22:18 UTC, with the changes after release 0.4. The two readings
+differ by 0.67 % at fast_hot and by 17 % at slow_hot, where the clock edges in one average move
+the figure of about 20 nA by more than 1 % (design notes, "Clock edges in the power-down
+average"). The budget below is kept at fast_hot, where the limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -396,32 +401,36 @@ there is only partly unpowered. The budget below is kept at fast_hot, where the 
      - Budget
      - Figure
    * - analog blocks
-     - 600 nA
-     - over its budget: the core's blocks alone draw 670.6 nA in a short power-down copy at
-       fast_hot (design notes, "Wide line against power-down leakage"), the bias bank and the
-       trigger buffer not counted
+     - 400 nA
+     - over its budget: both delay lines draw 539.1 nA at power-down as schematics, the glitch
+       generator 18.4 nA and the dummy select 1.0 nA (design notes, "Sleep device on the lines")
    * - of which the H-bridge
+     - 100 nA
+     - 88.0 nA in the short power-down copy of release 0.4's core
+   * - of which the delay lines
      - 200 nA
-     - 88.0 nA in the same copy
+     - 539.1 nA, on VDD
    * - IREF pin
-     - 10 nA
+     - 3 nA
      - 7.0 nA, with the pin at VDD
    * - logic_power's always-on cells
      - 150 nA
      - 124 nA for this line and the next together in release 0.3, by difference (run G's total
        less run D's analog blocks and pin); not measured again
    * - header with the switched logic off
-     - 100 nA
+     - 97 nA
      -
    * - total
-     - 860 nA (limit 1000 nA)
-     - 938.9 nA, over the budget's total and within the limit
+     - 650 nA (limit 1000 nA)
+     - 888.0 nA, over the budget's total and within the limit
 
 Release 0.4's wider line, select and glitch generator raised the total from 783.7 nA (run H) to
-1074.8 nA before the glitch generator's and the select's enable PMOS went to 0.2 um, and it is
-938.9 nA in run I. Kit flops leak about 21 nA each at fast_hot (design review, L3), which is why
-the 34 flops of the switched logic sit behind the header. The 100 nA stretch target at 85 C is
-met at slow_hot and missed at fast_hot.
+1074.8 nA before the glitch generator's and the select's enable PMOS went to 0.2 um, and it was
+938.9 nA in run I. After release 0.4 the glitch generator's PMOS went back to 0.13 um behind
+a header of its own and the dummy select became gate-only, and the bench reads 888.0 nA with the
+rails settled. Kit flops leak about 21 nA each at fast_hot (design review, L3), which is why the 34
+flops of the switched logic sit behind the header. The 100 nA stretch target at 85 C is met at
+slow_hot and missed at fast_hot.
 
 Output common mode
 ------------------
@@ -649,9 +658,9 @@ The rows and targets below are not met, with the best figure recorded for each. 
        met), on the range testbench
    * - glitch generator width error
      - within +/- 5 ps of its typical value
-     - 7.1 (fast_hot) to 27.5 ps (slow_cold) short against 14.2 ps at typ, in the glitch
-       generator's block testbench, schematic with the extracted wire loads (2026-12-20, release
-       0.3's glitch generator; not run again on release 0.4's)
+     - positive lobe 47.5 (fast_hot) to 107.8 ps (slow_cold) short of the line offset against
+       64.0 ps at typ, in the glitch generator's block testbench at the six corners, schematic
+       with the extracted wire loads (2026-12-21, 22:13 UTC, with the header after release 0.4)
    * - bias shift between ring and pulse
      - 6 ps
      - 31 ps at fast_hot, code 2 (design notes, "Ring faster than a lone pulse"), on release

@@ -507,6 +507,24 @@ Wide line against power-down leakage
    670.6 nA together against 806.2 nA. The dummy select, a load on C only, leaks 50.9 nA of it
    (73.5 nA before).
 
+Sleep device on the lines
+   A sleep device on the lines' rail may drop at most 1 mV at the ring's current, because a
+   lone lobe does not see the drop that the ring adds. At code 5 on the extracted core the ring
+   draws 504.5 uA above the idle current at typ and 794.3 uA at fast_hot, and a 500 um NMOS
+   footer at 0.13 um has 1.24 and 1.28 ohm, so it drops 0.63 and 1.01 mV. Both lines at
+   power-down (schematics, fast_hot, 2026-12-21, 22:07 UTC) draw 539.1 nA on VSS, 417.6 nA on a
+   shared 500 um footer, whose rail rises to 141 mV, and 496.0 nA on a 1000 um one. Their
+   leakage is mostly off PMOS, which a footer cuts only through the lower drain voltage. Fix:
+   none, the lines stay on VDD. Open.
+
+Dummy select at power-down
+   The dummy select on C, a whole delay_select, leaked 50.9 nA at fast_hot. Fix: gate-only
+   copies of what B drives besides the glitch generator and the ring tap (the ring data pair of
+   line 1's select and the input inverter of the gap stage), each channel at its own rail, 1.0 nA.
+   On the extracted core at typ, code 5 and one trigger, line 2's output delay less line 1's is
+   +3.91 ps rising and -0.64 ps falling, against +4.09 and +0.82 ps with the whole select, so C is
+   loaded as before (2026-12-21, 22:05 UTC).
+
 Trigger buffer
 --------------
 
@@ -547,6 +565,33 @@ Width error follows the input edge
 Slow lobe edges
    A 1.2/2 um output inverter gave 75 ps edges into the 18 fF predriver load. Fix: a 4/6 um
    output inverter with a 1.2/1.8 um stage before it, 31 to 63 ps over corners.
+
+Long PMOS in the lobe path
+   The NOR's start input and the output PMOS of each lobe, taken to 0.2 um against leakage in
+   release 0.4, slowed the start of the lobe, a gate delay that the ring does not hold. On the
+   extracted core at typ, code 5 and one trigger, the lone lobe at P is 584.0 ps with them and
+   612.1 ps at 0.13 um behind the header, and N 596.1 and 621.1 ps. Fix: all four at 0.13 um, with the leakage cut
+   by a header (next note). The doublet bench's output lobes move from 595.6 and 600.3 to 627.0
+   and 630.9 ps at typ and from 524.0 and 528.6 to 553.8 and 557.2 ps at fast_hot (2026-12-21,
+   21:35 and 22:08 UTC), so the search target must be fitted again.
+
+Header of the glitch generator
+   At 0.13 um the block leaks 102.4 nA at fast_hot in power-down. The NOR's series PMOS and the
+   output PMOS, which are off at power-down, take their supply from a rail (vddg) that a PMOS
+   header cuts, while the NAND and the inner inverter stay on VDD, so that the off PMOS see their
+   gates above their sources and the output NMOS hold P and N low. Without decoupling the rail
+   stays within 90 mV of VDD, and a header of 8, 20, 40 or 80 um at 0.13 um starts the lobe 32,
+   14, 7.3 or 3.7 ps later at typ and leaks 22.9, 33.5, 46.2 or 61.4 nA. With decoupling the
+   rail falls to about 0.4 V, so the header's own leakage sets the figure, and the rail's droop
+   over the doublet shortens the lobes. With a 10u/0.3u header and 2, 5 or 10 pF the positive
+   lobe comes out 5.7, 2.7 or 1.5 ps short at typ and the negative lobe 13.2, 7.0 or 3.9 ps,
+   because the header does not refill the rail between the two starts. Fix: a 10u/0.3u header
+   and 5 pF on vddg, half in an inverted PMOS so that the decoupling shares the width of its
+   row. The block leaks 18.4 nA (rail at 0.43 V) against 34.6 nA in release 0.4, and P and N
+   stay below 0.1 mV at power-down and through the wake. The lobes are 2.5 and 6.7 ps shorter at
+   typ and 1.9 and 4.5 ps at fast_hot than at 0.13 um without a header, and up to 4.6 and 13.1 ps
+   at the slow corners, against the 1 ps aimed at. A 20u or 40u header takes the negative lobe's
+   loss at typ to 5.7 or 4.0 ps for 21.7 or 29.4 nA. Open.
 
 H-bridge
 --------
@@ -770,6 +815,56 @@ Switched domain at power-down
    up with VDD, in reset with CLK stopped, PD rises at 0.5 us, and CLK runs only for the last
    0.5 us, which holds the two periods of the average. The deck then takes 106 s at fast_hot and
    reads 783.7 nA, against 780.6 nA with the 17-minute schedule.
+
+Power-down figure read before the rails settled
+   The bridge's cut rails hold 5 to 6 pF and settle over milliseconds after PD rises, and the
+   glitch generator's rail as well, so the powerdown bench, which averaged 21 us after PD, read the
+   rails still falling. Fix: PD is high from the start, and the cut rails, the switched supply and
+   the floating outputs start at a dc solve of the deck with the supply, PD and RST_N held steady
+   (2026-12-21, 21:55 UTC). The current is averaged over two clock periods at 22 us and again at 72
+   us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - fast_hot
+        - slow_hot
+      * - bridge vddp
+        - 0.5108 V
+        - 0.5467 V
+      * - bridge vssp
+        - 0.6191 V
+        - 0.5952 V
+      * - bridge vsso
+        - 0.0350 V
+        - 0.0291 V
+      * - glitch generator vddg
+        - 0.4350 V
+        - 0.5300 V
+      * - switched supply
+        - 3.6 mV
+        - 3.3 mV
+      * - OUTP, OUTN
+        - 1.295 V
+        - 1.047 V
+
+   The dc solve draws 874.6 nA at fast_hot and 18.5 nA at slow_hot. With the supply held steady
+   from the start the deck reads 879.0 and 875.9 nA at fast_hot, and at slow_hot the supply pin
+   draws 18.4 nA between the clock bursts from 0.2 to 50 us. The deck's supply ramps from 0 V,
+   which forward biases the output PMOS drains at the start, so the outputs lose their initial
+   value and recharge by leakage, and the deck reads 893.9 and 888.0 nA at fast_hot (2026-12-21,
+   22:18 UTC), 12 nA above the run with the supply held steady. Open (``signoff/pending``,
+   ``powerdown_outputs``).
+
+Clock edges in the power-down average
+   With CLK running for two periods ahead of each average and the supply steady, the slow_hot
+   readings were 26.9 and 19.8 nA against 18.7 nA between the bursts, and with eight periods and
+   the supply ramp 28.5 and 34.3 nA. The charge that the clock edges draw in one average, a few
+   tenths of a femtocoulomb, changes with the state that the burst finds, and that is more than 1 %
+   of the 20 nA figure at slow_hot. At fast_hot eight periods give readings within 0.67 %, against
+   1.33 % with two. Fix: eight periods ahead of each average, and the row on the two readings holds
+   fast_hot only.
 
 Power bench with the switched outputs held
    The power bench ran a whole search before its average, 69 CPU minutes in run G, although the

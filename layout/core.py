@@ -260,12 +260,14 @@ def lobe(side):
             ["tap"] + [f"xglitch.xn{k}{side}" for k in "123456"], True)
 
 
-# one row from left to right: the dummy loads on c, the negative lobe, the select of line 2, the
-# arm latch, the positive lobe, the select of line 1 and the ring tap, then the starved stages.
-# Every timing net leaves the stages to the left, so the blocks that take the most of them sit
-# nearest, and the ring loop closes through the select of line 1 beside the first stage.
-regions = [select("xdsel.", turned=True),
-           (["tap", "xdring.xp1", "xdring.xp2"], ["tap", "xdring.xn1", "xdring.xn2"], False),
+# one row from left to right: the glitch generator's header and decoupling, the dummy loads on c,
+# the negative lobe, the select of line 2, the arm latch, the positive lobe, the select of line 1
+# and the ring tap, then the starved stages. Every timing net leaves the stages to the left, so
+# the blocks that take the most of them sit nearest, and the ring loop closes through the select
+# of line 1 beside the first stage.
+regions = [(["tap", "xglitch.xhdr", "xglitch.xdcp"], ["tap", "xglitch.xdcn"], False),
+           (["tap", "xdring.xp1", "xdring.xp2", "xdsel.xringp", "xdsel.xgapp"],
+            ["tap", "xdring.xn1", "xdring.xn2", "xdsel.xringn", "xdsel.xgapn"], False),
            lobe("n"), select("xline2.xsel.", turned=True),
            (["tap", "xgp2", "xgp1"], ["tap", "xgn2", "xgn1"], False),
            (["tap"] + [f"xarm.xp{k}" for k in range(1, 6)], ["tap"] + [f"xarm.xn{k}" for k in range(1, 6)], False),
@@ -337,7 +339,7 @@ def lines(band):
 # switch inputs of both lines lie above the line outputs, line 1 taking the lowest and the
 # highest of their three tracks. The bridge legs' nets share tracks. The other nets fill from the
 # bottom, or from the top when only the upper row uses them, so their stubs stay short. Nets of
-# both bands meet on Metal5, the supply at the left edge and each lobe net above its own output.
+# both bands meet on Metal5: the supply at the left edge, each lobe net above its own output and PD.
 
 fixed_tracks = {
     "lines": {"bottom": ["VSS", "VBN", "s{}n", "n{} p", "t1 q1 n", "shield", "", "", "b", "", "", "c", "",
@@ -454,7 +456,7 @@ for final in (False, True):
     top = layout.create_cell("core")
     for band in bands:
         band["stubs"], band["length"] = band["draw"](band)
-    trunks.update({net: trunk(net) for net in ("p", "n")})
+    trunks.update({net: trunk(net) for net in ("p", "n", "PD")})
     for band in bands:
         band["nets"], band["spans"], band["index"], count = tracks_for(band["stubs"], band)
         band["height"] = track_y(count - 1) + 0.6

@@ -35,7 +35,7 @@ xic ic sc vdd 0 sg13g2_inv_1
 xdc c ic vdd 0 sg13g2_inv_4
 xtx txen stx vdd 0 sg13g2_buf_1
 
-xdut a b b2 c txen p n vdd 0 glitch_gen
+xdut a b b2 c txen 0 p n vdd 0 glitch_gen
 
 * RING buffer on B and its dummy on C, as in the macro
 xrb b ring vdd 0 ring_buf

@@ -111,7 +111,7 @@ notes.
 
 The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
 I's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation,
-timing and budgets. The drawn core (277.2 by 55.7 um) is in `doc/core_layout.png`, plotted from
+timing and budgets. The drawn core (319.0 by 55.7 um) is in `doc/core_layout.png`, plotted from
 the built GDS by `layout/plot.py`.
 
 ### Bench times
