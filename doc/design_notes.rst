@@ -952,6 +952,14 @@ Line 1 inner net
    Line 2's inner net runs on to where line 1's ends, which keeps the lines within 6 ps of each
    other in the core bench.
 
+Tie taps of both bands on the shared strip
+   With the glitch generator's header and decoupling added at the left of the lines band, the
+   tap of the dummy ring buffer's NMOS row landed 0.31 um from a tap of the bridge band on the
+   NMOS tie strip that both bands share, and DRC failed M2.b and V1.b at (68.65, -7.95). Fix:
+   the gate-only dummy select shares the dummy ring buffer's region, which drops one tap and
+   moves every later tap of the row by 2.8 um, clear of the bridge band's taps at 68.48, 98.6,
+   142.13 and 172.25 um. The core is 319.0 by 55.7 um (2026-12-21, 22:29 UTC, SIGNOFF PASS).
+
 Trim logic
 ----------
 
