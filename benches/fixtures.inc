@@ -1,5 +1,11 @@
 * bench fixtures shared by the decks (not part of the macro)
 
+* bond wire and package of one supply pin, with no decoupling outside the macro
+.subckt bench_supply SOURCE PIN
+lbond SOURCE bond 1n
+rbond bond PIN 0.5
+.ends bench_supply
+
 * reference current: kit pmos mirror on its own bench supply, so it stops when the pin rises
 .subckt bench_iref IREF VSS
 vbench vb VSS {vdd}

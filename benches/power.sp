@@ -15,9 +15,17 @@ power: average supply and reference power at a 1 MHz pulse rate, switched output
 .csparam t_start={t_start}
 .csparam t_stop={t_stop}
 
-* supply and reference, each through its pin's 0 V source
+* supplies: every supply pin through its bond wire from the bench source, each with its 0 V
+* source at the bench side, and the reference through its own
 vsupply supply 0 pwl(0 0 200n {vdd})
-vvdd supply vdd 0
+vvdd supply vdd_bench 0
+xvdd vdd_bench macro_vdd bench_supply
+vvddo supply vddo_bench 0
+xvddo vddo_bench macro_vddo bench_supply
+vvss vss_bench 0 0
+xvss vss_bench macro_vss bench_supply
+vvsso vsso_bench 0 0
+xvsso vsso_bench macro_vsso bench_supply
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
@@ -32,25 +40,37 @@ rclock clock_source clk 50
 
 * switched outputs held at code 5 on the virtual supply
 xswitched clk pd clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
-+ vdd_sw 0 bench_held_logic
++ vdd_sw macro_vss bench_held_logic
 
 * the macro and its antenna
-xp trig pd rst_n clk iref outp outn ready trim_ok vdd 0 vdd_sw clk_sw rst_sw_n ring
+xp trig pd rst_n clk iref outp outn ready trim_ok macro_vdd macro_vss macro_vddo macro_vsso vdd_sw
++ clk_sw rst_sw_n ring
 + sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok pulser
 xpads ready trim_ok 0 bench_status_pads
 xantenna outp outn 0 bench_antenna
 
 * the settings of the pulser deck, which holds lobes within 2 ps
 .option reltol=1e-3 trtol=1
-.save i(vvdd) i(viref) v(outp) v(outn) v(xp.xtx.vbn) v(xp.xtx.vbp)
+.save i(vvdd) i(vvddo) i(viref) v(outp) v(outn) v(xp.xtx.vbn) v(xp.xtx.vbp)
 + v(xp.code4) v(xp.code3) v(xp.code2) v(xp.code1) v(xp.code0)
 
 .control
 tran 5p $&t_stop 0 20n
 meas tran supply_avg avg i(vvdd) from=$&t_start to=$&t_stop
+meas tran output_supply_avg avg i(vvddo) from=$&t_start to=$&t_stop
 meas tran reference_avg avg i(viref) from=$&t_start to=$&t_stop
-let avg_power_uw = (supply_avg + reference_avg) * vdd * 1e6
+let supply_power_uw = supply_avg * vdd * 1e6
+let output_power_uw = output_supply_avg * vdd * 1e6
+let reference_power_uw = reference_avg * vdd * 1e6
+let avg_power_uw = supply_power_uw + output_power_uw + reference_power_uw
+echo "supply_power_uw = $&supply_power_uw"
+echo "output_power_uw = $&output_power_uw"
+echo "reference_power_uw = $&reference_power_uw"
 echo "avg_power_uw = $&avg_power_uw"
+
+* VDDO's charge for each of the two triggers in the window
+let output_charge_pc = output_supply_avg * (t_stop - t_start) / 2 * 1e12
+echo "output_charge_pc = $&output_charge_pc"
 
 let code = (16*v(xp.code4) + 8*v(xp.code3) + 4*v(xp.code2) + 2*v(xp.code1) + v(xp.code0)) / vdd
 meas tran code_end find code at=$&t_stop

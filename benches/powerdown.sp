@@ -12,8 +12,18 @@ powerdown: supply and reference-pin current in power-down, with the trim logic a
 * restarts the time step on the whole logic netlist, so CLK does not run through the rest.
 .csparam vdd={vdd}
 
+* supplies: every supply pin through its bond wire from the bench source, each with its 0 V
+* source at the bench side; VDD and VDDO both draw through vvdd, so its current is their sum
 vsupply supply 0 pwl(0 0 200n {vdd})
-vvdd supply vdd 0
+vvdd supply supply_pins 0
+vvdd_pin supply_pins vdd_bench 0
+xvdd vdd_bench macro_vdd bench_supply
+vvddo supply_pins vddo_bench 0
+xvddo vddo_bench macro_vddo bench_supply
+vvss vss_bench 0 0
+xvss vss_bench macro_vss bench_supply
+vvsso vsso_bench 0 0
+xvsso vsso_bench macro_vsso bench_supply
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
@@ -28,9 +38,10 @@ rclock clock_source clk 50
 
 * the switched trim logic: the flow's netlist in kit-cell transistors on the virtual supply
 xswitched clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
-+ vdd_sw 0 trim_ctrl
++ vdd_sw macro_vss trim_ctrl
 
-xp trig pd rst_n clk iref outp outn ready trim_ok vdd 0 vdd_sw clk_sw rst_sw_n ring
+xp trig pd rst_n clk iref outp outn ready trim_ok macro_vdd macro_vss macro_vddo macro_vsso vdd_sw
++ clk_sw rst_sw_n ring
 + sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok pulser
 xpads ready trim_ok 0 bench_status_pads
 xantenna outp outn 0 bench_antenna

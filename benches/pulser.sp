@@ -17,9 +17,17 @@ pulser: whole transmitter waking from a long power-down, an aborted and a whole 
 .csparam t_fire2={t_fire2}
 .csparam t_fire3={t_fire3}
 
-* supply and reference, each through its pin's 0 V source
+* supplies: every supply pin through its bond wire from the bench source, each with its 0 V
+* source at the bench side, and the reference through its own
 vsupply supply 0 pwl(0 0 200n {vdd})
-vvdd supply vdd 0
+vvdd supply vdd_bench 0
+xvdd vdd_bench macro_vdd bench_supply
+vvddo supply vddo_bench 0
+xvddo vddo_bench macro_vddo bench_supply
+vvss vss_bench 0 0
+xvss vss_bench macro_vss bench_supply
+vvsso vsso_bench 0 0
+xvsso vsso_bench macro_vsso bench_supply
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
@@ -42,10 +50,11 @@ vclock clock_source 0 pulse(0 {vdd} {t_wake-1u+10n} 200p 200p 24.8n 50n)
 rclock clock_source clk 50
 
 * the trim logic in icarus, logic_power's function included
-xlogic clk rst_n pd ring c4 c3 c2 c1 c0 ring_en tx_en ready trim_ok vdd 0 bench_logic
+xlogic clk rst_n pd ring c4 c3 c2 c1 c0 ring_en tx_en ready trim_ok macro_vdd macro_vss bench_logic
 
 * the macro and its antenna
-xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 transmitter
+xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn macro_vdd macro_vss macro_vddo macro_vsso
++ transmitter
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 xtrtol=1

@@ -1,4 +1,4 @@
-.subckt core A_IN TX_EN RING_EN VBN VBP PD RING OUTP OUTN VDD VSS
+.subckt core A_IN TX_EN RING_EN VBN VBP PD RING OUTP OUTN VDD VSS VDDO VSSO
 
 * arm latch
 xarm A_IN TX_EN arm VDD VSS arm_latch
@@ -23,7 +23,7 @@ xdring c dummy_ring VDD VSS ring_buf
 
 * glitch generator and bridge
 xglitch A_IN b b_gap c arm p n VDD VSS glitch_gen
-xbridge p n PD OUTP OUTN VDD VSS hbridge
+xbridge p n PD OUTP OUTN VDDO VSSO VSS hbridge
 
 * wire loads (estimate)
 cw_b_gap_n b_gap_n VSS 3f

@@ -38,9 +38,12 @@ start-up and at each wake.
                  +-+---------+-+--> READY, TRIM_OK
 
 The core (both delay lines, the input selects, the arm latch, the ring buffer, the glitch
-generator and the H-bridge) is drawn as one cell of 277.2 by 55.7 um, with the starving devices
-of the two lines interleaved in common-centroid order. The trigger buffer, the
-bias bank and logic_power are added at the top level (``cells/pulser.sp``).
+generator and the H-bridge) is drawn as one cell of 281.3 by 56.7 um, with the starving devices
+of the two lines interleaved in common-centroid order. The H-bridge runs on VDDO and VSSO,
+which are tied to the supply of VDD and VSS outside the macro, with its own rails and straps in
+the core. The trigger buffer, the bias bank, logic_power and the decoupling (100 pF of MIM
+capacitance on VDD and 200 pF on VDDO, 199,920 um2) are added at the top level
+(``cells/pulser.sp``).
 
 trim_ctrl is SystemVerilog and is split in two. Its switched part (the search, the ring counter,
 the divider, the window synchronizer and the clock gates) is synthesized by the kit's OpenROAD
@@ -592,8 +595,10 @@ Triggers
    testbench). Shorter high or low times and rates above 2 MHz have not been simulated.
 
 Supply
-   VDD ramps in 200 ns in the testbenches and is otherwise ideal, so supply bounce from the
-   H-bridge's current steps is not covered.
+   The supply ramps in 200 ns in the testbenches and reaches each of VDD, VSS, VDDO and VSSO
+   through 1 nH and 0.5 ohm, with no decoupling outside the macro. The lobes then come out 10.2
+   and 4.4 ps longer at typ, and 14.7 and 17.4 ps longer at fast_hot, than with ideal supplies
+   (see `Unmet`_).
 
 Not covered
    Timing jitter and noise (ngspice devices are silent in transient), mismatch at corners other
@@ -630,6 +635,11 @@ The rows and targets below are not met, with the best figure recorded for each. 
      - 600 nA at fast_hot
      - 670.6 nA for the core's blocks alone in a short power-down copy at fast_hot (design notes,
        "Wide line against power-down leakage"), without the bias bank and the trigger buffer
+   * - lobes on the supply network
+     - lobes within 3 ps of the ideal-supply run with 1 nH and 0.5 ohm on every supply pin
+     - +10.2 and +4.4 ps at typ, +14.7 and +17.4 ps at fast_hot (doublet testbench at code 5,
+       extracted core, 2026-12-21), from the bridge's trailing edges (design notes, "Lobe tail
+       through the bridge's live rails")
    * - lobe tracking
      - lobe less half the ring period within +/- 20 ps of its typical value at every locked and
        crossed corner

@@ -608,6 +608,46 @@ Virtual rail droop
    and 16 ps (negative) short, because the predriver edges draw their charge from the rails.
    Fix: about 5 pF on the header rail and 6 pF on the footer rail.
 
+Supplies
+--------
+
+The figures below are from the doublet testbench on the extracted core at code 5, with 1 nH and
+0.5 ohm in series with every supply pin, against a copy of the same deck with ideal supplies.
+
+Bridge current on the lines' rails
+   With the H-bridge on VDD and VSS the positive lobe grew by 34.5 ps and the negative one shrank
+   by 51.6 ps at typ (+56.2 and -52.1 ps at fast_hot), because the bridge draws about 5 mA
+   through each lobe from the rails that line 1 times the positive lobe on. Fix: the bridge moved
+   to VDDO and VSSO, and the transmitter holds MIM decoupling on both supplies (``decap``).
+
+Two grounds on one substrate
+   Magic joins every net that ties the p-substrate into one, so VSSO tie strips in the bridge
+   band shorted VSSO to VSS in the layout compare. Fix: only VSS ties the substrate, the bridge's
+   nmos bodies take VSS through the hbridge's VSS port, and the bridge band's nmos rail is a
+   Metal1 VSSO rail with no tie.
+
+Ring of the pin inductance
+   With 15 pF on each supply VDDO drooped by 51 mV after the first lobe and rang at about
+   1 GHz, and the positive lobe came out 19 ps long at typ. The droop follows the charge of
+   one lobe over the capacitance (about 3 pC), not the resonance, so only capacitance cuts it.
+   Fix: 200 pF on VDDO and 100 pF on VDD, which hold the droop to 15 and 3 mV at typ (22 and
+   5 mV at fast_hot), and the rails are quiet 100 ns after the trigger.
+
+Lobe tail through the bridge's live rails
+   With 200 pF on VDDO the lobes still come out 10.2 and 4.4 ps long at typ and 14.7 and 17.4 ps
+   at fast_hot against ideal supplies. P and N move by only 2 ps; the rest is the bridge's
+   trailing edges, which run through the predriver devices on VDDO and VSSO themselves, while
+   the leading edges run through the header and footer rails and their MOS decoupling. Open:
+   moving the trailing-edge devices onto the decoupled rails through switches that open at
+   power-down took 7 ps off at fast_hot on the schematic but made both lobes about 40 ps longer,
+   because 5 to 6 pF cannot supply every predriver edge.
+
+Bias held to the wrong rail
+   The bank's MOS decoupling holds VBN to VDD and VBP to VSS, so a droop of VDD reaches the
+   starvers' gate drive in full. 10 pF MIM from VBN to VSS and from VBP to VDD took 2.7 ps off
+   the positive lobe at typ, but slowed the bias after a wake to a time constant of about
+   0.4 us at fast_hot, past the wake wait, so it was taken out again.
+
 Pulser
 ------
 

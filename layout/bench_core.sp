@@ -1,17 +1,27 @@
 core alone: lobe areas and widths of one doublet at a fixed bias, into the antenna and pads
 .include benches/fixtures.inc
 
-vsupply vdd 0 {vdd}
+* supplies: every supply pin through its bond wire from the bench source, each with its 0 V
+* source at the bench side; the core alone holds no decoupling of its own
+vsupply supply 0 {vdd}
+vvdd supply vdd_bench 0
+xvdd vdd_bench vdd bench_supply
+vvddo supply vddo_bench 0
+xvddo vddo_bench vddo bench_supply
+vvss vss_bench 0 0
+xvss vss_bench vss bench_supply
+vvsso vsso_bench 0 0
+xvsso vsso_bench vsso bench_supply
 
 * fixed bias: the reference current through the bias bank's own diode pair, with its decoupling
 xref vbn 0 bench_iref
-xnref vbn vbn 0 0 sg13_lv_nmos w=0.2u l=0.5u ng=1
-xncopy vbp vbn 0 0 sg13_lv_nmos w=0.2u l=0.5u ng=1
+xnref vbn vbn vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1
+xncopy vbp vbn vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1
 xpref vbp vbp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1
 xdcn1 vdd vbn vdd vdd sg13_lv_pmos w=5u l=5u ng=1
 xdcn2 vdd vbn vdd vdd sg13_lv_pmos w=5u l=5u ng=1
-xdcp1 0 vbp 0 0 sg13_lv_nmos w=5u l=5u ng=1
-xdcp2 0 vbp 0 0 sg13_lv_nmos w=5u l=5u ng=1
+xdcp1 vss vbp vss vss sg13_lv_nmos w=5u l=5u ng=1
+xdcp2 vss vbp vss vss sg13_lv_nmos w=5u l=5u ng=1
 
 * controls and trigger through 50 ohm; the trigger is squared by two kit inverters as by trig_buf,
 * and comes late enough for the bridge's cut rails to refill after the wake
@@ -23,11 +33,11 @@ vring ring_source 0 0
 rring ring_source ring_en 50
 vtrig trig_source 0 pwl(0 0 30n 0 30.1n {vdd})
 rtrig trig_source trig 50
-xinv1 trig_n trig vdd 0 sg13g2_inv_1
-xinv2 a_in trig_n vdd 0 sg13g2_inv_2
+xinv1 trig_n trig vdd vss sg13g2_inv_1
+xinv2 a_in trig_n vdd vss sg13g2_inv_2
 
-xcore a_in tx_en ring_en vbn vbp pd ring outp outn vdd 0 core
-xring_load ring_in ring vdd 0 sg13g2_buf_1
+xcore a_in tx_en ring_en vbn vbp pd ring outp outn vdd vss vddo vsso core
+xring_load ring_in ring vdd vss sg13g2_buf_1
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 trtol=1

@@ -21,6 +21,7 @@ GAP = 1.0  # between regions
 BAR = 0.35  # source and drain bars
 STUB = 0.2
 CUT = 0.19
+SPLIT = 1.0  # VSSO rail below the lines' substrate tie
 
 
 # netlist
@@ -126,7 +127,7 @@ def place(name, x0, row, band, flip=False):
     """Draw one device with its footprint from x0; return its stubs as (net, x, y, side)."""
     above = band["above"] == row
     side = "top" if above else "bottom"
-    rail = "VDD" if row == "p" else "VSS"
+    rail = band["rails"][row]
     base = band["bottom"] + band["height"] + 1.8 if above else band["bottom"] - 1.8
 
     def at(y):
@@ -227,8 +228,8 @@ halves("xbridge.xdcs")
 halves("xbridge.xdcp")
 leg = (["xbridge.xenpc", "xbridge.xenpd", "xbridge.xb1pp", "xbridge.xb2pp", "xbridge.xdrpp",
         "xbridge.xgppp", "xbridge.xgnpc", "xbridge.xgnpd", "xbridge.xoutpp", "tap", "xbridge.xdcs.a"],
-       ["tap:shield", "xbridge.xenpa", "xbridge.xenpb", "xbridge.xb1pn", "xbridge.xb2pn", "xbridge.xdrpn",
-        "xbridge.xgppn", "xbridge.xgnpa", "xbridge.xgnpb", "xbridge.xoutpn", "tap:shield", "xbridge.xdcp.a"])
+       ["tap:VSSO", "xbridge.xenpa", "xbridge.xenpb", "xbridge.xb1pn", "xbridge.xb2pn", "xbridge.xdrpn",
+        "xbridge.xgppn", "xbridge.xgnpa", "xbridge.xgnpb", "xbridge.xoutpn", "tap:VSSO", "xbridge.xdcp.a"])
 shared = (["xbridge.xpdbp", "xbridge.xhdr"], ["xbridge.xpdbn", "xbridge.xftr", "xbridge.xfto"])
 other_leg = {"xenpa": "xenna", "xenpb": "xennb", "xenpc": "xennc", "xenpd": "xennd", "xb1pn": "xb1nn",
              "xb1pp": "xb1np", "xb2pn": "xb2nn", "xb2pp": "xb2np", "xdrpn": "xdrnn", "xdrpp": "xdrnp",
@@ -344,8 +345,9 @@ fixed_tracks = {
                          "", "tap1 xline2.m1", "", "", "tap2", "", "", "xline1.m1 A_IN", "",
                          "arm"],
               "top": ["VBP", "s{}p", "VDD"]},
-    "bridge": {"bottom": ["VDD", "", "p", "", "n", "", "shield"], "top": []}}
-trunks = {"VDD": -2.0}
+    "bridge": {"bottom": ["VDDO", "", "p", "", "n", "", "VSSO"], "top": []}}
+trunks = {}
+straps = {"VDDO": -1.5, "VSSO": -2.7}
 through = ["VBN", "VBP", "shield"]
 quiet = {"tap1", "tap2", "b", "b_gap", "c", "xline1.m1", "xline2.m1", "p", "n"}
 
@@ -380,6 +382,7 @@ def tracks_for(stubs, band):
     spans = {}
     for net, points in by_net.items():
         xs = [x for x, _, _ in points] + ([trunks[net]] if net in trunks else [])
+        xs += [straps[net] - 0.4] if net in straps else []
         spans[net] = (min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 0.6))
     for net in through if "matched" in band else []:
         if net in spans:
@@ -446,10 +449,14 @@ if sorted(named) != sorted(devices):
                      f"in the netlist but not placed: {sorted(set(devices) - set(named))}; "
                      f"placed twice: {sorted({name for name in named if named.count(name) > 1})}")
 
-# the first pass counts the tracks, the second draws with each channel sized to them; the
-# bridge band hangs below the lines so that the two nmos tie strips coincide
-bands = [{"name": "lines", "above": "p", "draw": lines, "bottom": 0.0, "height": 0.0},
-         {"name": "bridge", "above": "n", "draw": bridge, "bottom": 0.0, "height": 0.0}]
+# the first pass counts the tracks, the second draws with each channel sized to them. The
+# bridge band hangs below the lines with its VSSO rail beside their substrate tie strip, which
+# is the only one in the core: Magic joins every net that ties the common substrate into one,
+# so a VSSO tie would short VSSO to VSS, and the bridge's nmos bodies take VSS through it.
+bands = [{"name": "lines", "above": "p", "draw": lines, "bottom": 0.0, "height": 0.0,
+          "rails": {"p": "VDD", "n": "VSS"}},
+         {"name": "bridge", "above": "n", "draw": bridge, "bottom": 0.0, "height": 0.0,
+          "rails": {"p": "VDDO", "n": "VSSO"}}]
 for final in (False, True):
     top = layout.create_cell("core")
     for band in bands:
@@ -460,7 +467,7 @@ for final in (False, True):
         band["height"] = track_y(count - 1) + 0.6
     if not final:
         layout.delete_cell(top.cell_index())
-    bands[1]["bottom"] = -2.3 - 2 * tie_y["n"] - 1.8 - bands[1]["height"]
+    bands[1]["bottom"] = -2.3 - 2 * tie_y["n"] - 1.8 - bands[1]["height"] - SPLIT
 
 for band in bands:
     for net, points in band["nets"].items():
@@ -483,21 +490,39 @@ for net, x in trunks.items():
         stack(x, y, 3, 5)
     box(METAL[5], x - STUB / 2, min(ends) - 0.145, x + STUB / 2, max(ends) + 0.145)
 
-# tie strips and wells
+# tie strips, rails and wells; the bridge's rails run on to its straps at the left edge
+rail_y = {}
 for band in bands:
     for row in "pn":
         above = band["above"] == row
         base = band["bottom"] + band["height"] + 1.8 if above else band["bottom"] - 1.8
         face = 1 if above else -1
         y1, y2 = sorted((base + face * tie_y[row], base + face * (tie_y[row] + 0.5)))
+        rail = band["rails"][row]
+        rail_y[rail] = (y1 + y2) / 2
+        left = min([-0.5] + [x - 0.4 for net, x in straps.items() if net in band["rails"].values()])
+        box(METAL[1], left, rail_y[rail] - 0.2, band["length"] + 0.5, rail_y[rail] + 0.2)
+        if rail == "VSSO":
+            continue
         box(ACTIV, -0.5, y1, band["length"] + 0.5, y2)
-        box(METAL[1], -0.5, (y1 + y2) / 2 - 0.2, band["length"] + 0.5, (y1 + y2) / 2 + 0.2)
         for k in range(int((band["length"] + 0.6) / 0.36)):
-            square(CONT, -0.3 + 0.36 * k, (y1 + y2) / 2, 0.16)
+            square(CONT, -0.3 + 0.36 * k, rail_y[rail], 0.16)
         if row == "n":
             box(PSD, -0.53, y1 + 0.03, band["length"] + 0.53, y2 - 0.03)
         else:
             box(NWELL, -0.8, base - face * 0.5, band["length"] + 0.8, base + face * (tie_y[row] + 0.8))
+
+# straps of the bridge's supply: its rail and its track joined on Metal2 through 2 by 2 cuts
+for net, x in straps.items():
+    track = bands[1]["bottom"] + track_y(bands[1]["index"][net])
+    rail = rail_y[net]
+    box(METAL[1], x - 0.4, rail - 0.4, x + 0.4, rail + 0.4)
+    box(METAL[2], x - 0.4, min(rail, track) - 0.4, x + 0.4, max(rail, track) + 0.4)
+    box(METAL[3], x - 0.4, track - 0.4, x + 0.4, track + 0.4)
+    for dx in (-0.205, 0.205):
+        for dy in (-0.205, 0.205):
+            square(VIA[1], x + dx, rail + dy, CUT)
+            square(VIA[2], x + dx, track + dy, CUT)
 
 # ports
 for port in ports:

@@ -33,7 +33,7 @@ class BenchError(RuntimeError):
 
 def pulser_figures(waves, fire, ring_start, vdd):
     """Lobes, levels, edges, ring half period, static current and doublet energy of one run."""
-    require(waves, ("time", "v(outp)", "v(outn)", "v(ring)", "i(vvdd)", "i(viref)"))
+    require(waves, ("time", "v(outp)", "v(outn)", "v(ring)", "i(vvdd)", "i(vvddo)", "i(viref)"))
     time = waves["time"]
     outp, outn = waves["v(outp)"], waves["v(outn)"]
     differential = outp - outn
@@ -81,8 +81,8 @@ def pulser_figures(waves, fire, ring_start, vdd):
         raise doublet.MeasurementError(f"the ring gave {len(rises)} rising edges")
     figures["ring_half_ps"] = (rises[-1] - rises[1]) / (2 * (len(rises) - 2)) * 1e12
 
-    # static current before the trigger, and the doublet's energy above it
-    current = waves["i(vvdd)"]
+    # static current of the VDD and VDDO pins before the trigger, and the doublet's energy above it
+    current = waves["i(vvdd)"] + waves["i(vvddo)"]
     pin = waves["i(viref)"]
     quiet = (time > fire - 1.5e-9) & (time < fire - 0.2e-9)
     if np.count_nonzero(quiet) < 2:

@@ -28,12 +28,15 @@ def _pulser_waves(width=500e-12, negative_width=None, half_period=600e-12, stati
     outn = outp - differential
     ring = np.where((time > RING) & (np.floor((time - RING) / half_period) % 2 == 1), VDD, 0.0)
 
-    # static current, and the doublet's charge spread over its first nanosecond
+    # static current on VDD, and the doublet's charge spread over its first nanosecond, most of
+    # it on VDDO
     current = np.full_like(time, static)
+    output = np.zeros_like(time)
     burst = (time >= FIRE) & (time < FIRE + 1e-9)
-    current[burst] += charge / 1e-9
+    current[burst] += 0.25 * charge / 1e-9
+    output[burst] += 0.75 * charge / 1e-9
     return {"time": time, "v(outp)": outp, "v(outn)": outn, "v(ring)": ring,
-            "i(vvdd)": current, "i(viref)": np.full_like(time, 5e-6)}
+            "i(vvdd)": current, "i(vvddo)": output, "i(viref)": np.full_like(time, 5e-6)}
 
 
 def test_pulser_figures_known_answers():
@@ -73,9 +76,10 @@ def test_stopped_ring_fails():
         model.pulser_figures(waves, FIRE, RING, VDD)
 
 
-def test_missing_trace_fails():
+@pytest.mark.parametrize("trace", ["i(viref)", "i(vvddo)"])
+def test_missing_trace_fails(trace):
     waves = _pulser_waves()
-    del waves["i(viref)"]
+    del waves[trace]
     with pytest.raises(WaveformError):
         model.pulser_figures(waves, FIRE, RING, VDD)
 

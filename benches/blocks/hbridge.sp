@@ -33,7 +33,7 @@ rpd pd_src pd 50
 * floating test: 2 ua drawn from OUTP for 100 ns near the end of power-down
 ifloat outp 0 pwl(0 0 30.1u 0 30.1001u 2u 30.2u 2u 30.2001u 0)
 
-xdut p n pd outp outn vdd_dut 0 hbridge
+xdut p n pd outp outn vdd_dut 0 0 hbridge
 xant outp outn 0 bench_antenna
 
 .control

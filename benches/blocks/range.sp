@@ -17,7 +17,17 @@ range bench: line 1 with the bias bank as in the macro, ring count and lone lobe
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param t_fire=2n t_release=6n t_disarm=11n t_ring=13n
 
-vdd vdd 0 {vdd}
+* supplies: every supply pin through its bond wire from the bench source, each with its 0 V
+* source at the bench side
+vsupply supply 0 {vdd}
+vvdd supply vdd_bench 0
+xvdd vdd_bench vdd bench_supply
+vvddo supply vddo_bench 0
+xvddo vddo_bench vddo bench_supply
+vvss vss_bench 0 0
+xvss vss_bench vss bench_supply
+vvsso vsso_bench 0 0
+xvsso vsso_bench vsso bench_supply
 xiref iref 0 bench_iref
 
 * code, power-down, ring and transmit enables through the kit buffers that the logic drives them
@@ -30,35 +40,36 @@ vcode0 c0i 0 {b0*vdd}
 vpd pdi 0 0
 vring_en ring_eni 0 pwl(0 0 {t_ring} 0 {t_ring+100p} {vdd})
 vtx_en tx_eni 0 pwl(0 {vdd} {t_disarm} {vdd} {t_disarm+100p} 0)
-xbc4 code4 c4i vdd 0 sg13g2_buf_1
-xbc3 code3 c3i vdd 0 sg13g2_buf_1
-xbc2 code2 c2i vdd 0 sg13g2_buf_1
-xbc1 code1 c1i vdd 0 sg13g2_buf_1
-xbc0 code0 c0i vdd 0 sg13g2_buf_1
-xbpd pd pdi vdd 0 sg13g2_buf_1
-xbring ring_en ring_eni vdd 0 sg13g2_buf_1
-xbtx tx_en tx_eni vdd 0 sg13g2_buf_1
-cw_code4 code4 0 5f
-cw_code3 code3 0 5f
-cw_code2 code2 0 5f
-cw_code1 code1 0 5f
-cw_code0 code0 0 5f
-cw_ring_en ring_en 0 5f
-cw_tx_en tx_en 0 5f
+xbc4 code4 c4i vdd vss sg13g2_buf_1
+xbc3 code3 c3i vdd vss sg13g2_buf_1
+xbc2 code2 c2i vdd vss sg13g2_buf_1
+xbc1 code1 c1i vdd vss sg13g2_buf_1
+xbc0 code0 c0i vdd vss sg13g2_buf_1
+xbpd pd pdi vdd vss sg13g2_buf_1
+xbring ring_en ring_eni vdd vss sg13g2_buf_1
+xbtx tx_en tx_eni vdd vss sg13g2_buf_1
+cw_code4 code4 vss 5f
+cw_code3 code3 vss 5f
+cw_code2 code2 vss 5f
+cw_code1 code1 vss 5f
+cw_code0 code0 vss 5f
+cw_ring_en ring_en vss 5f
+cw_tx_en tx_en vss 5f
 
 * one trigger through 50 ohm into the transmitter's trig_buf
 vtrig trig_source 0 pwl(0 0 {t_fire} 0 {t_fire+100p} {vdd} {t_release} {vdd} {t_release+100p} 0)
 rtrig trig_source trig 50
 
-xtx trig pd iref code4 code3 code2 code1 code0 ring_en tx_en ring outp outn vdd 0 transmitter
+xtx trig pd iref code4 code3 code2 code1 code0 ring_en tx_en ring outp outn vdd vss vddo vsso
++ transmitter
 xantenna outp outn 0 bench_antenna
 
 * RING into the logic's input buffer and route, as in the macro
-xbin ring_in ring vdd 0 sg13g2_buf_1
-cring ring_in 0 20f
+xbin ring_in ring vdd vss sg13g2_buf_1
+cring ring_in vss 20f
 
 .option reltol=1e-3 trtol=1 klu
-.save v(vdd) v(xtx.xcore.tap1) v(xtx.xcore.b) v(xtx.xcore.p)
+.save v(supply) v(xtx.xcore.tap1) v(xtx.xcore.b) v(xtx.xcore.p)
 
 .control
 * ring window: RING_EN at 13 ns (t_ring), 400 ns of ring, settled part from 300 ns on
@@ -73,7 +84,7 @@ foreach tag c2 c29 cneed
   alterparam code = $runcode
   reset
   tran 5p 415n 0 50p
-  let vh = 0.5*v(vdd)[0]
+  let vh = 0.5*v(supply)[0]
 
   * lone trigger: the first rises of TAP1 and B, and the lobe at P
   meas tran tap_rise when v(xtx.xcore.tap1)=$&vh rise=1

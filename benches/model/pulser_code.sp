@@ -6,8 +6,17 @@ model bench: one doublet and a ring count of the pulser at each fixed code
 .csparam t_ring={t_ring}
 
 * the bias starts from its operating point, so no settling wait is needed before the trigger
-vsupply vdd_source 0 {vdd}
-vvdd vdd_source vdd 0
+* supplies: every supply pin through its bond wire from the bench source, each with its 0 V
+* source at the bench side, and the reference through its own
+vsupply supply 0 {vdd}
+vvdd supply vdd_bench 0
+xvdd vdd_bench vdd bench_supply
+vvddo supply vddo_bench 0
+xvddo vddo_bench vddo bench_supply
+vvss vss_bench 0 0
+xvss vss_bench vss bench_supply
+vvsso vsso_bench 0 0
+xvsso vsso_bench vsso bench_supply
 xref iref_source 0 bench_iref
 viref iref_source iref 0
 
@@ -25,21 +34,21 @@ vcode1 c1_source 0 {b1*vdd}
 vcode0 c0_source 0 {b0*vdd}
 vtx tx_source 0 pwl(0 {vdd} {t_disarm} {vdd} {t_disarm+100p} 0)
 vring ring_source 0 pwl(0 0 {t_ring} 0 {t_ring+100p} {vdd})
-xb4 c4 c4_source vdd 0 sg13g2_buf_1
-xb3 c3 c3_source vdd 0 sg13g2_buf_1
-xb2 c2 c2_source vdd 0 sg13g2_buf_1
-xb1 c1 c1_source vdd 0 sg13g2_buf_1
-xb0 c0 c0_source vdd 0 sg13g2_buf_1
-xbtx tx_en tx_source vdd 0 sg13g2_buf_1
-xbring ring_en ring_source vdd 0 sg13g2_buf_1
-xbin ring_in ring vdd 0 sg13g2_buf_1
-cring ring_in 0 20f
+xb4 c4 c4_source vdd vss sg13g2_buf_1
+xb3 c3 c3_source vdd vss sg13g2_buf_1
+xb2 c2 c2_source vdd vss sg13g2_buf_1
+xb1 c1 c1_source vdd vss sg13g2_buf_1
+xb0 c0 c0_source vdd vss sg13g2_buf_1
+xbtx tx_en tx_source vdd vss sg13g2_buf_1
+xbring ring_en ring_source vdd vss sg13g2_buf_1
+xbin ring_in ring vdd vss sg13g2_buf_1
+cring ring_in vss 20f
 
-xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd 0 PULSER
+xp trig pd iref c4 c3 c2 c1 c0 ring_en tx_en ring outp outn vdd vss vddo vsso PULSER
 xantenna outp outn 0 bench_antenna
 
 .option reltol=1e-3 trtol=1
-.save v(outp) v(outn) v(ring) i(vvdd) i(viref)
+.save v(outp) v(outn) v(ring) i(vvdd) i(vvddo) i(viref)
 
 .control
 set filetype=binary
@@ -47,7 +56,7 @@ foreach code CODES
   alterparam code = $code
   reset
   tran 1p 30n 0 20n
-  write pulser_c$code v(outp) v(outn) v(ring) i(vvdd) i(viref)
+  write pulser_c$code v(outp) v(outn) v(ring) i(vvdd) i(vvddo) i(viref)
 end
 echo "fire $&t_fire" > schedule.txt
 echo "ring $&t_ring" >> schedule.txt

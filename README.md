@@ -111,8 +111,14 @@ notes.
 
 The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
 I's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation,
-timing and budgets. The drawn core (277.2 by 55.7 um) is in `doc/core_layout.png`, plotted from
+timing and budgets. The drawn core (281.3 by 56.7 um) is in `doc/core_layout.png`, plotted from
 the built GDS by `layout/plot.py`.
+
+The H-bridge runs on supply pins of its own, VDDO and VSSO, which are tied to the supply of VDD
+and VSS outside the macro. Only VSS ties the substrate, so the bridge's nmos bodies sit on VSS.
+The transmitter holds 100 pF of kit MIM capacitance on VDD and 200 pF on VDDO (`cells/decap.sp`,
+199,920 um2, not drawn yet), and every testbench feeds each supply pin through 1 nH and 0.5 ohm
+from its source.
 
 ### Bench times
 
