@@ -634,13 +634,15 @@ Ring of the pin inductance
    5 mV at fast_hot), and the rails are quiet 100 ns after the trigger.
 
 Lobe tail through the bridge's live rails
-   With 200 pF on VDDO the lobes still come out 10.2 and 4.4 ps long at typ and 14.7 and 17.4 ps
-   at fast_hot against ideal supplies. P and N move by only 2 ps; the rest is the bridge's
-   trailing edges, which run through the predriver devices on VDDO and VSSO themselves, while
-   the leading edges run through the header and footer rails and their MOS decoupling. Open:
-   moving the trailing-edge devices onto the decoupled rails through switches that open at
-   power-down took 7 ps off at fast_hot on the schematic but made both lobes about 40 ps longer,
-   because 5 to 6 pF cannot supply every predriver edge.
+   With 200 pF on VDDO and 100 pF on VDD the lobes still come out 10.2 and 4.4 ps long at typ
+   and 14.7 and 17.4 ps at fast_hot against ideal supplies. At fast_hot P and N grow by 5.7 and
+   6.3 ps, while VBN dips by 3.4 mV against 0.05 mV with ideal supplies (see the next note), and
+   the bridge adds 8.9 and 11.2 ps at its trailing edges, which run through the predriver
+   devices on VDDO and VSSO themselves, while the leading edges run through the header and
+   footer rails and their MOS decoupling. Open: moving the trailing-edge devices onto the
+   decoupled rails through switches that open at power-down took 7 ps off at fast_hot on the
+   schematic but made both lobes about 40 ps longer, because 5 to 6 pF cannot supply every
+   predriver edge.
 
 Bias held to the wrong rail
    The bank's MOS decoupling holds VBN to VDD and VBP to VSS, so a droop of VDD reaches the
