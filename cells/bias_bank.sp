@@ -5,9 +5,10 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdp pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * reference input
-* the pin switch is longer than minimum because power-down lets the pin rise to VDD and its
-* leakage flows into IREF; nothing is stacked under it, so it keeps gate drive at 1.08 V
-xinsw IREF pdb mid VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ under 10 na open at 85 c
+* power-down lets the pin rise to VDD and the switch's leakage flows into IREF; an off sg13_lv
+* nmos leaks least at minimum length, and nothing is stacked under it, so it keeps gate drive
+* at 1.08 V
+xinsw IREF pdb mid VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ 0.43 v at slow_cold, 1.5 na open at fast_hot
 xref mid mid VSS VSS sg13_lv_nmos w=12.3u l=4u ng=41 $ fingers of iref/41, two to a unit, sets the unit
 xoffmid mid PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -16,8 +17,8 @@ xoffmid mid PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * diode, because even at 4 um the leg current follows its drain voltage and VBP moves widely
 * a unit is two leg fingers, which keeps the legs' current density and drain headroom, and one
 * cascode finger, because the cascode gates sit at VDD in power-down and leak there
-xlegf lf mid VSS VSS sg13_lv_nmos w=7.2u l=4u ng=24 $ 12 units, codes 2 to 29 span 14 to 41
-xcasf cf VBN lf VSS sg13_lv_nmos w=3.6u l=0.5u ng=12 $ weak inversion cascode
+xlegf lf mid VSS VSS sg13_lv_nmos w=4.8u l=4u ng=16 $ 8 units, codes 2 to 29 span 10 to 37
+xcasf cf VBN lf VSS sg13_lv_nmos w=2.4u l=0.5u ng=8 $ weak inversion cascode
 xswf VBP pdb cf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches code switches
 
 * binary legs
@@ -38,15 +39,27 @@ xcas0 c0 VBN l0 VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 xsw0 VBP CODE0 c0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * pmos reference and copy into the nmos reference
-* the diodes mirror 40 times into the starvers; with two reference fingers a unit the bank runs
-* at more than twice the current of a one-finger unit, which halves the settling after a code
-* step, and each unit feeds the starvers 2.4 times as much, which the faster line's lighter
-* stages need (trim range, "Range of release 0.4")
+* each diode is five segments in series of the starver's own 1u/0.5u finger (two fingers a
+* segment in the pmos), so the mirror stays 40 with 25 times the gate area of a single diode, and
+* the width and length effects follow the starvers over the corners. a single long diode moved
+* its mirror by up to half over the corners
 xpswr psr PD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 $ holds VDD when open
-xpref VBP VBP psr VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ pmos starver over 40
+xpref1 VBP VBP pr1 VDD sg13_lv_pmos w=2u l=0.5u ng=2 $ two starver fingers, five in series
+xpref2 pr1 VBP pr2 VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xpref3 pr2 VBP pr3 VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xpref4 pr3 VBP pr4 VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xpref5 pr4 VBP psr VDD sg13_lv_pmos w=2u l=0.5u ng=2
 xpswc psc PD VDD VDD sg13_lv_pmos w=8u l=1u ng=1 $ same as reference switch
-xpcopy VBN VBP psc VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 $ same as pmos reference
-xnref VBN VBN nsr VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ nmos starver over 40
+xpcopy1 VBN VBP pc1 VDD sg13_lv_pmos w=2u l=0.5u ng=2 $ same as pmos reference
+xpcopy2 pc1 VBP pc2 VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xpcopy3 pc2 VBP pc3 VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xpcopy4 pc3 VBP pc4 VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xpcopy5 pc4 VBP psc VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xnref1 VBN VBN nr1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ one starver finger, five in series
+xnref2 nr1 VBN nr2 VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xnref3 nr2 VBN nr3 VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xnref4 nr3 VBN nr4 VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xnref5 nr4 VBN nsr VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xnswr nsr pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ an off sg13_lv nmos leaks least at minimum length
 
 * power-down clamps
@@ -54,18 +67,10 @@ xclampn VBN pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xclampp VBP PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * decoupling
-* each capacitor sits on the rail that turns it off at power-down (VBN rises to VDD, VBP falls
-* to VSS), so it carries no gate leakage then and needs no series switch in normal operation
-xdcn1 VDD VBN VDD VDD sg13_lv_pmos w=5u l=5u ng=1 $ about 0.25 pf each
-xdcn2 VDD VBN VDD VDD sg13_lv_pmos w=5u l=5u ng=1
-xdcn3 VDD VBN VDD VDD sg13_lv_pmos w=5u l=5u ng=1
-xdcn4 VDD VBN VDD VDD sg13_lv_pmos w=5u l=5u ng=1
-xdcp1 VSS VBP VSS VSS sg13_lv_nmos w=5u l=5u ng=1 $ six, weakly inverted at 1.08 v
-xdcp2 VSS VBP VSS VSS sg13_lv_nmos w=5u l=5u ng=1
-xdcp3 VSS VBP VSS VSS sg13_lv_nmos w=5u l=5u ng=1
-xdcp4 VSS VBP VSS VSS sg13_lv_nmos w=5u l=5u ng=1
-xdcp5 VSS VBP VSS VSS sg13_lv_nmos w=5u l=5u ng=1
-xdcp6 VSS VBP VSS VSS sg13_lv_nmos w=5u l=5u ng=1
+* kit mim capacitors, which do not leak at power-down. both sit on VSS, because with VBP's on VDD
+* the supply ramp of the pulser bench stopped with too small a time step at slow_cold
+xdcn VBN VSS cap_cmim w=25.8u l=25.8u $ 1.0 pf
+xdcp VBP VSS cap_cmim w=25.8u l=25.8u $ 1.0 pf, 1.5 pf took 12.2 cycles to settle at slow_hot
 
 * wire loads (estimate)
 cw_IREF IREF VSS 10f
@@ -92,6 +97,18 @@ cw_c0 c0 VSS 0.5f
 cw_psr psr VSS 0.5f
 cw_psc psc VSS 0.5f
 cw_nsr nsr VSS 0.5f
+cw_pr1 pr1 VSS 0.5f
+cw_pr2 pr2 VSS 0.5f
+cw_pr3 pr3 VSS 0.5f
+cw_pr4 pr4 VSS 0.5f
+cw_pc1 pc1 VSS 0.5f
+cw_pc2 pc2 VSS 0.5f
+cw_pc3 pc3 VSS 0.5f
+cw_pc4 pc4 VSS 0.5f
+cw_nr1 nr1 VSS 0.5f
+cw_nr2 nr2 VSS 0.5f
+cw_nr3 nr3 VSS 0.5f
+cw_nr4 nr4 VSS 0.5f
 cw_VBN VBN VSS 20f
 cw_VBP VBP VSS 20f
 .ends bias_bank

@@ -78,6 +78,89 @@ Bank placed on the corners' need
    runs, mismatch and the pulser were not run on the changed bank. Open (``trim_range_margin``,
    ``settle_wait``).
 
+Bank mismatch against the trim range
+   The starvers of both lines are mirrored 40 times from single diodes, 0.2u/0.5u in the NMOS
+   reference (12.3 mV threshold sigma and 2 % width sigma) and 0.4u/0.5u in the PMOS reference
+   and its copy (4.9 mV each). Both lines share VBN and VBP, so this mismatch moves every lobe
+   of a die together, and the search takes it out only while the die's need stays within the
+   codes. On the bank spread bench (30 samples at each corner, at the codes where release 0.4's
+   searches end, 2026-12-21, 21:35 UTC) the NMOS starving current over the pin current spread by
+   5.4 % (slow_hot) to 9.8 % (slow_high) and the PMOS current by 1.7 to 3.1 %, or 3.3 to 5.6 %
+   combined. A fast_hot die 3 sigma strong then needs 11.98 units, below the 14 units of code 2
+   (trim range, "Bank mismatch"). Each route was costed before it was run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Route
+        - Cost
+        - Result
+      * - lower mirror ratio, diodes k times wider
+        - each diode branch carries 4.0 uA where typ ends, so k = 9 on both diodes, which brings
+          the NMOS diode's threshold sigma to 4 mV, adds 64 uA (77 uW). Within the 7 uW that the
+          power budget leaves, k is at most 2.4 on the NMOS branch alone, for about 6 % NMOS
+          sigma. Diode fingers of the starver's own 1u/0.5u in parallel are this route at a ratio
+          of 8 (k = 5), 32 uA (38 uW) more
+        - not run, over the power budget
+      * - single longer NMOS diode, 0.6u/1.5u (9 times the area)
+        - no bank current, no settling change
+        - NMOS sigma 3.3 to 6.9 %, combined 2.5 to 5.3 %, but at the same code the NMOS current
+          moved by -8 % (fast_hot), -31 % (typ), -48 % (slow_cold) and -54 % (slow_high), which
+          widens the corners' spread of need by far more than the mismatch gains
+      * - the same with the PMOS diodes at 0.8u/1u
+        - as above
+        - combined 1.8 to 3.8 %, with the same NMOS shifts
+      * - each diode five segments in series of the starver's 1u/0.5u finger (two fingers a
+          segment in the PMOS), 25 times the gate area at the same mirror of 40 (built)
+        - no bank current, 12 more MOS instances, 25 fF more on VBN and 100 fF on VBP
+        - NMOS sigma 1.3 to 2.7 %, PMOS 0.8 to 1.7 %, combined 0.9 to 2.0 %. At the same code the
+          NMOS current rose by 36 % at the fast corners and 14 % at typ and fell by 10 to 11 % at
+          the cold slow corners, and the PMOS current rose by 7 to 14 %, so both kinds of starver
+          now carry the same current within 7 % at every corner, where release 0.4's NMOS
+          carried 0.88 to 1.25 times the PMOS current
+      * - diode and starvers lengthened together
+        - changes the drawn core
+        - not needed
+
+   The variants ran on the bank spread bench at the codes above (2026-12-21, 21:36 to 21:38 UTC).
+   A segment that is the starver's own finger carries the starver's narrow-width and
+   short-channel behaviour, which a single narrow or long diode does not, and a series stack
+   averages the segments' thresholds like one device of their total area.
+
+Fixed leg and unit on the stacked diodes
+   With the stacked diodes the fast corners need less of the bank (fast_hot about 11.4 units
+   against 14.25) and the slow corners as much as before or less (slow_cold 33.5 to 34.1 units
+   against 34.0), so the needs spread 3.0 times where they spread 2.45 times in release 0.4.
+   With a combined sigma of 0.9 to 1.9 % the needs at +/- 3 sigma then span 10.8 (fast_hot) to
+   35.5 units (slow_cold), a ratio of 3.3, which a fixed leg of 12 units (41/14 = 2.93) cannot
+   hold and one of 8 units (37/10 = 3.7) holds with 0.8 units to spare at the bottom and 1.5 at
+   the top. The fixed leg is therefore 8 units (16 leg fingers, 8 cascode fingers), and the unit
+   stays two 0.3u/4u leg fingers with the reference at 41 fingers. The needs and the codes where
+   the searches end are given in trim range, "Range with stacked diodes".
+
+Pin switch at minimum length
+   The 0.5u/1u pin switch leaked 7.0 nA into IREF at fast_hot against the 3 nA that the
+   power-down budget gives the pin. At 0.13 um a 0.3u switch leaked little but passed only
+   3.64 uA of the 4.5 uA reference at slow_cold, because its gate drive there is about 0.65 V.
+   On the bias bank bench (2026-12-21, 21:41 to 21:42 UTC) 0.6u, 0.8u and 1u gave 1.05, 1.45 and
+   1.88 nA open at fast_hot, and 0.8u holds the pin at 0.43 V at slow_cold with 4.53 uA through
+   it. Fix: 0.8u/0.13u.
+
+MIM decoupling
+   The ten MOS capacitors became two kit MIM capacitors. With 1.0 pF on VBN and 1.5 pF on VBP the
+   8 to 4 step took 12.2 cycles at slow_hot and the wake at code 4 took 16.7 cycles (settling
+   bench, 2026-12-21, 21:58 UTC), against 8.9 and 11.0 cycles with the MOS capacitors, whose
+   NMOS devices on VBP sit only weakly inverted at the slow corners. With 1.0 pF on each the same
+   steps take 9.8 and 13.2 cycles (22:00 to 22:04 UTC), and every lowest-current step settles
+   within 9.9 of the 13 cycles at the five corners run. Fix: 1.0 pF on each bias, 666 um2 apiece.
+
+VBP capacitor on VDD
+   With VBN's capacitor on VSS and VBP's on VDD, the rails of the starvers' sources, the pulser
+   bench stopped at slow_cold with too small a time step 62 ns into its supply ramp
+   (2026-12-21, 22:48 UTC). VDD stood at about 0.33 V there, below the clamps' threshold, so the
+   capacitor most likely carried VBP up with VDD. Fix: both capacitors on VSS, as the MOS
+   capacitor on VBP was. With a fixed supply the two are the same to every other bench.
+
 Delay line
 ----------
 
