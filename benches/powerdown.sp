@@ -13,12 +13,12 @@ powerdown: supply and reference-pin current in power-down, with the trim logic a
 .csparam vdd={vdd}
 
 * supplies: every supply pin through its bond wire from the bench source, each with its 0 V
-* source at the bench side; VDD and VDDO both draw through vvdd, so its current is their sum
-vsupply supply 0 pwl(0 0 200n {vdd})
-vvdd supply supply_pins 0
-vvdd_pin supply_pins vdd_bench 0
+* source at the bench side. The supply starts at VDD, because a ramp from 0 V forward biases the
+* output pmos drains and undoes the outputs' initial values below.
+vsupply supply 0 {vdd}
+vvdd supply vdd_bench 0
 xvdd vdd_bench macro_vdd bench_supply
-vvddo supply_pins vddo_bench 0
+vvddo supply vddo_bench 0
 xvddo vddo_bench macro_vddo bench_supply
 vvss vss_bench 0 0
 xvss vss_bench macro_vss bench_supply
@@ -48,33 +48,35 @@ xpads ready trim_ok 0 bench_status_pads
 xantenna outp outn 0 bench_antenna
 
 * settled values from a dc solve of this deck with the supply, PD and RST_N held steady, on the
-* extracted core at fast_hot (1.32 V) and slow_hot (1.08 V). The supply ramp from 0 V forward
-* biases the output pmos drains at the start, so the outputs drop to about 0.6 V and recharge by
-* leakage through both readings.
+* extracted core at fast_hot (1.32 V) and slow_hot (1.08 V)
 .param fast={vdd > 1.2}
 .ic v(xp.xtx.xcore.xbridge_vddp)={fast ? 0.5108 : 0.5467} v(xp.xtx.xcore.xbridge_vssp)={fast ? 0.6191 : 0.5952}
-+ v(xp.xtx.xcore.xbridge_vsso)={fast ? 0.0350 : 0.0291} v(xp.xtx.xcore.xglitch_vddg)={fast ? 0.4350 : 0.5300}
++ v(xp.xtx.xcore.xglitch_vddg)={fast ? 0.4350 : 0.5300}
 + v(vdd_sw)={fast ? 0.0036 : 0.0033} v(outp)={fast ? 1.295 : 1.047} v(outn)={fast ? 1.295 : 1.047}
 
 .option reltol=1e-3 trtol=1
-.save i(vvdd) i(viref) v(outp) v(outn) v(iref) v(vdd_sw)
+.save i(vvdd) i(vvddo) i(viref) v(outp) v(outn) v(iref) v(vdd_sw)
 
 .control
 tran 5p 72u 0 20n
 meas tran supply_first avg i(vvdd) from=21.9u to=22u
+meas tran output_first avg i(vvddo) from=21.9u to=22u
 meas tran reference_first avg i(viref) from=21.9u to=22u
 meas tran supply_avg avg i(vvdd) from=71.9u to=72u
+meas tran output_avg avg i(vvddo) from=71.9u to=72u
 meas tran reference_avg avg i(viref) from=71.9u to=72u
 meas tran pin_v find v(iref) at=72u
 meas tran switched_v find v(vdd_sw) at=72u
-let idd_pd_first_na = (supply_first + reference_first) * 1e9
-let idd_pd_na = (supply_avg + reference_avg) * 1e9
+let idd_pd_first_na = (supply_first + output_first + reference_first) * 1e9
+let idd_pd_na = (supply_avg + output_avg + reference_avg) * 1e9
 let idd_pd_change_pct = abs(idd_pd_na - idd_pd_first_na) / idd_pd_na * 100
 let supply_na = supply_avg * 1e9
+let output_supply_na = output_avg * 1e9
 let reference_na = reference_avg * 1e9
 let switched_supply_mv = switched_v * 1000
 echo "switched_supply_mv = $&switched_supply_mv"
 echo "supply_na = $&supply_na"
+echo "output_supply_na = $&output_supply_na"
 echo "reference_na = $&reference_na"
 echo "idd_pd_first_na = $&idd_pd_first_na"
 echo "idd_pd_na = $&idd_pd_na"

@@ -1,10 +1,10 @@
 `timescale 1ps / 1ps
 
 module trim_ctrl #(
-    // the typical ring's periods in 400 ns where the output lobe is 585 ps: the model bench's runs
-    // of the extracted core at typ (2026-12-21, 14:26 UTC), fitted over codes 2, 16 and 29, put
-    // 585 ps at code 5.62, where the ring's half period is 602.8 ps, 331.8 periods in 400 ns
-    parameter logic [9:0] TARGET = 10'd331,
+    // the typical ring's periods in 400 ns where the output lobe is 585 ps: the model bench's run
+    // at typ (2026-12-21, 23:44 UTC, extracted core, supply network, codes 2, 16 and 29) puts
+    // 585 ps at code 9.55, where the ring's half period is 563.0 ps, 355.3 periods in 400 ns
+    parameter logic [9:0] TARGET = 10'd355,
     // a 16-to-8 code step comes within 0.1 of a step in 10.3 cycles at worst (fast_hot with the
     // reference at 4.5 uA, settling bench 2026-12-21), and 8 to 4 at ff 1.08 V 85 C in 9.9
     parameter int SETTLE_CYCLES = 13

@@ -160,11 +160,11 @@ def product_target():
 
 def test_model_search_and_lobes_in_icarus(tmp_path):
     # a ring whose count crosses the product's target with two counts to spare on each side: the
-    # first fixed part, in steps of 3 ps from 300 ps, that keeps every code's count clear of it
+    # first fixed part, in steps of 1 ps about 300 ps, that keeps every code's count clear of it
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is needed to run the model")
     target = product_target()
-    for ring_fixed in 300.0 + 3.0 * np.array([0, 1, -1, 2, -2, 3, -3]):
+    for ring_fixed in 300.0 + np.array([0] + [sign * step for step in range(1, 11) for sign in (1, -1)]):
         count = [400e3 / (2 * (ring_fixed + 9700 / (24 + code))) for code in range(32)]
         if all(abs(one - target) >= 2 for one in count):
             break
