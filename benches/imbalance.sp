@@ -11,8 +11,10 @@ imbalance: lobe areas of the pulser at a fixed code, for the mismatch samples
 .csparam t_fire2={t_fire2}
 
 * supplies: every supply pin through its bond wire from the bench source, each with its 0 V
-* source at the bench side, and the reference through its own
-vsupply supply 0 pwl(0 0 200n {vdd})
+* source at the bench side, and the reference through its own. The supply is steady from the
+* start, because a 200 ns ramp with the bank awake stopped the transient on the bond wire's node
+* at typ.
+vsupply supply 0 {vdd}
 vvdd supply vdd_bench 0
 xvdd vdd_bench vdd bench_supply
 vvddo supply vddo_bench 0

@@ -480,3 +480,145 @@ its entry in ``signoff/pending``.
      - The power bench counts the doublets in its two averaged periods and prints its code.
        Row power_doublets holds the count at exactly 2.
      - power bench; row power_doublets
+
+Review of release 0.4
+---------------------
+
+Release 0.4 was read as a design review, with its clean-clone CI run, a 30-sample run of the bias
+bank with starver replicas, and the doublet bench with 1 nH and 0.5 ohm in series with the supply
+pins. The changed plan (architecture, "Margins, supplies and the drawn macro") was then read by
+itself, which added Y1 to Y5. Release 0.5 builds the fixes on the schematic parts and in the
+drawn core. Run J is the clean-clone ``.ci/run`` of release 0.5 (README, "Results"). A row whose
+figure still misses names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The starvers mirror 40 times from one 0.2 by 0.5 um NMOS diode, whose current spreads by
+       9 % (one sigma) over 30 samples at fast_hot, so a strong die at fast_hot needs fewer units
+       than the fixed leg gives and its search ends at code 0.
+     - serious
+     - Each diode is a stack of five segments of the starver's own 1u/0.5u finger (two fingers a
+       segment in the PMOS), so the mirror stays 40 with 25 times the gate area and the combined
+       sigma falls to 0.9 to 1.9 %. The fixed leg is 8 units, and every locked and crossed corner's
+       need lies inside F0 + 2 and F0 + 29 at nominal and at 3 sigma either side.
+     - bank spread bench at the six corners and range bench (trim range, "Bank mismatch");
+       pulser bench (trim_search)
+   * - X2
+     - The whole macro reads 938.9 nA at fast_hot, and the bench reads before the bridge's cut
+       rails settle.
+     - serious
+     - The glitch generator's output side sits behind a header of its own, the dummy select is
+       gate-only, the IREF pin switch is a short NMOS, and the powerdown bench starts from the
+       settled rails and reads twice, 50 us apart. The lines stay on VDD, because a sleep device
+       that drops 1 mV at the ring's current cuts their leakage only 1.3 times.
+     - powerdown bench (rows powerdown_current, powerdown_settled); pending
+       (``lompulse:spec:powerdown_budget``, ``analog_powerdown``)
+   * - X3
+     - The H-bridge's lobe current shares the lines' rails, and no bench has pin inductance; with
+       1 nH and 0.5 ohm the lobes differ by 82 to 104 ps.
+     - serious
+     - The bridge runs on VDDO and VSSO with rails and straps of its own, the macro has MIM
+       decoupling on VDD and VDDO (``cells/decap.sp``), and every bench that holds the transmitter
+       feeds each supply pin through 1 nH and 0.5 ohm (``bench_supply``). The lobes still move by
+       4 to 17 ps against an ideal supply.
+     - every transmitter bench; row power_output_charge; pending (``supply_network_lobes``,
+       ``decap_layout``)
+   * - X4
+     - The glitch generator's 0.2 um PMOS put a gate delay into the lobe that the ring does not
+       hold.
+     - serious
+     - All four PMOS are at 0.13 um, and the header cuts their leakage instead.
+     - glitch_gen block bench at the six corners; pending (``glitch_width_error``)
+   * - X5
+     - One code moves the lobe by 33.1 ps at fast_hot against the 30 ps step rule.
+     - minor
+     - The rule is the lobe window of 560 to 650 ps after the search, which the budget's terms sum
+       to. The stacked bank moves the lobe by 39.2 ps a code at fast_hot.
+     - pulser bench at the four locked corners; range bench at the six corners
+   * - X6
+     - Drift, the wake rule, the ring's bias shift, the glitch generator's width error and the
+       crossed corners were measured on release 0.3's cells.
+     - minor
+     - ``make drift``, ``make crossed`` and ``make pulser_crossed`` (the pulser with its search
+       at fast_low and slow_high) run on release 0.5's cells, recorded with their dates.
+     - ``doc/crossed_corners.rst``; pending (``ring_bias_shift``)
+   * - X7
+     - The sign-off run holds 296 CPU minutes, over what a 2-core machine can finish in CI's time.
+     - serious
+     - The search counts five windows where it counted seven, and the pulser deck's READY and
+       TRIM_OK bridges drive their pads without kit buffers. The tstep argument forces no time
+       points. Each bench's CPU time is in the README.
+     - run J's bench times (README, "Results")
+   * - X8
+     - The documents do not serve an integrator yet.
+     - minor
+     - Release 0.6's datasheet.
+     - not built yet
+   * - X9
+     - The emission of the sub-GHz doublet has no regulatory note.
+     - minor
+     - Release 0.6's datasheet.
+     - not built yet
+   * - X10
+     - TRIM_OK stays low at both slow corners after searches that ended within a step, because
+       the verify counts each code again and a second count can land one period on the other
+       side of the target.
+     - serious
+     - TRIM_OK comes from the trials' own counts at the final code and the code above it, and
+       only code 0 is counted once more (design notes, "TRIM_OK low after a search that ended
+       within a step"). The logic bench checks TRIM_OK against those counts in every harness, and
+       the planted fault trim_ok_at_top_of_range raises TRIM_OK at code 31.
+     - row trim_ok_high at every corner; logic bench
+
+Review of the changed plan
+--------------------------
+
+The plan's section "Margins, supplies and the drawn macro" was read by one reviewer who had no
+part in it, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A 560 to 640 ps window could not hold its own terms at fast_hot.
+     - serious
+     - The window is 560 to 650 ps, and 515 to 695 ps with drift and mismatch.
+     - pulser bench at the four locked corners; ``doc/error_budget.rst``
+   * - Y2
+     - A sleep device on a line cannot meet both a tight leakage share and the ring's current.
+     - serious
+     - The lines stay on VDD: a 500 um footer drops 0.63 mV at typ and 1.01 mV at fast_hot at the
+       ring's current, but cuts the lines' leakage only from 539 to 418 nA, because it is mostly
+       in off PMOS.
+     - design notes, "Sleep device on the lines"; pending (``analog_powerdown``)
+   * - Y3
+     - The power figures would have left out VDDO.
+     - serious
+     - The power bench prints each pin's power and VDDO's charge per doublet, and the powerdown
+       bench prints the VDD, VDDO and IREF pin currents and sums them.
+     - row power_output_charge
+   * - Y4
+     - MOS decoupling across a live rail breaks the power-down limit.
+     - serious
+     - The macro's decoupling is MIM, and the bank's two capacitors are MIM.
+     - powerdown bench
+   * - Y5
+     - The first fixes for the bank's mismatch had no route inside the budgets.
+     - serious
+     - The routes were costed (design notes, "Bank mismatch against the trim range"). The stacked
+       diodes add no bank current and no leakage, and the settling waits stay.
+     - bank spread bench; settle block bench
