@@ -11,9 +11,9 @@ imbalance: lobe areas of the pulser at a fixed code, for the mismatch samples
 .csparam t_fire2={t_fire2}
 
 * supplies: every supply pin through its bond wire from the bench source, each with its 0 V
-* source at the bench side, and the reference through its own. The supply is steady from the
-* start, because a 200 ns ramp with the bank awake stopped the transient on the bond wire's node
-* at typ.
+* source at the bench side, and the reference through its own. The supply and the held code are
+* steady from the start, because a 200 ns ramp of either with the bank awake stopped the transient
+* on the bond wire's node at typ.
 vsupply supply 0 {vdd}
 vvdd supply vdd_bench 0
 xvdd vdd_bench vdd bench_supply
@@ -35,7 +35,7 @@ rpd pd_source pd 50
 
 * code 9, where the typical search ends (bench_held_logic), armed and ring off, through the kit
 * buffers that the logic drives them with
-vhigh high 0 pwl(0 0 200n {vdd})
+vhigh high 0 {vdd}
 xb4 c4 vss vdd vss sg13g2_buf_1
 xb3 c3 high vdd vss sg13g2_buf_1
 xb2 c2 vss vdd vss sg13g2_buf_1
