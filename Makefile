@@ -83,7 +83,7 @@ crossed: rtl layout
 	done; \
 	echo "written $$result"; exit $$status
 
-# lobes at code 9 with VDD stepped by 5 % inside the supply range, at each locked corner
+# lobes at code 6 with VDD stepped by 5 % inside the supply range, at each locked corner
 drift: rtl layout
 	mkdir -p build/drift
 	rm -f build/drift/drift.txt

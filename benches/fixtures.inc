@@ -81,8 +81,8 @@ ctrim_ok TRIM_OK VSS 20f
 .ends bench_status_pads
 
 * switched outputs held by kit buffers on the virtual supply, with the loads of bench_switched.
-* The code is 9, where the typical search ends with the target of 355 periods (model bench at typ
-* on the extracted core, 2026-12-21, 23:46 UTC).
+* The code is 6, where the typical search ends with the target of 345 periods (model bench at typ
+* on the extracted core, 2026-12-22, 00:09 UTC).
 .subckt bench_held_logic CLK PD CLK_SW RST_SW_N RING CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN TX_EN
 + READY TRIM_OK VDD_SW VSS
 xbin ring_in RING VDD_SW VSS sg13g2_buf_1
@@ -91,12 +91,12 @@ cclock CLK_SW VSS 10f
 creset RST_SW_N VSS 100f
 csupply VDD_SW VSS 1p
 
-* code 9
+* code 6
 xb4 CODE4 VSS VDD_SW VSS sg13g2_buf_1
-xb3 CODE3 VDD_SW VDD_SW VSS sg13g2_buf_1
-xb2 CODE2 VSS VDD_SW VSS sg13g2_buf_1
-xb1 CODE1 VSS VDD_SW VSS sg13g2_buf_1
-xb0 CODE0 VDD_SW VDD_SW VSS sg13g2_buf_1
+xb3 CODE3 VSS VDD_SW VSS sg13g2_buf_1
+xb2 CODE2 VDD_SW VDD_SW VSS sg13g2_buf_1
+xb1 CODE1 VDD_SW VDD_SW VSS sg13g2_buf_1
+xb0 CODE0 VSS VDD_SW VSS sg13g2_buf_1
 
 * search ended, armed, ring off
 xbring RING_EN VSS VDD_SW VSS sg13g2_buf_1

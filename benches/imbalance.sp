@@ -33,14 +33,14 @@ rtrigger trigger_source trig 50
 vpd pd_source 0 0
 rpd pd_source pd 50
 
-* code 9, where the typical search ends (bench_held_logic), armed and ring off, through the kit
+* code 6, where the typical search ends (bench_held_logic), armed and ring off, through the kit
 * buffers that the logic drives them with
 vhigh high 0 {vdd}
 xb4 c4 vss vdd vss sg13g2_buf_1
-xb3 c3 high vdd vss sg13g2_buf_1
-xb2 c2 vss vdd vss sg13g2_buf_1
-xb1 c1 vss vdd vss sg13g2_buf_1
-xb0 c0 high vdd vss sg13g2_buf_1
+xb3 c3 vss vdd vss sg13g2_buf_1
+xb2 c2 high vdd vss sg13g2_buf_1
+xb1 c1 high vdd vss sg13g2_buf_1
+xb0 c0 vss vdd vss sg13g2_buf_1
 xbring ring_en vss vdd vss sg13g2_buf_1
 xbtx tx_en high vdd vss sg13g2_buf_1
 xbin ring_in ring vdd vss sg13g2_buf_1

@@ -38,7 +38,7 @@ rrst rst_source rst_n 50
 vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 rclock clock_source clk 50
 
-* switched outputs held at code 9 on the virtual supply
+* switched outputs held at code 6 on the virtual supply
 xswitched clk pd clk_sw rst_sw_n ring sw_c4 sw_c3 sw_c2 sw_c1 sw_c0 sw_ring_en sw_tx_en sw_ready sw_trim_ok
 + vdd_sw macro_vss bench_held_logic
 

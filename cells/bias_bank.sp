@@ -9,7 +9,7 @@ xpdp pdb PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * nmos leaks least at minimum length, and nothing is stacked under it, so it keeps gate drive
 * at 1.08 V
 xinsw IREF pdb mid VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ 0.43 v at slow_cold, 1.5 na open at fast_hot
-xref mid mid VSS VSS sg13_lv_nmos w=12.3u l=4u ng=41 $ fingers of iref/41, two to a unit, sets the unit
+xref mid mid VSS VSS sg13_lv_nmos w=9u l=4u ng=30 $ fingers of iref/30, two to a unit, sets the unit
 xoffmid mid PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * fixed leg
@@ -17,8 +17,8 @@ xoffmid mid PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * diode, because even at 4 um the leg current follows its drain voltage and VBP moves widely
 * a unit is two leg fingers, which keeps the legs' current density and drain headroom, and one
 * cascode finger, because the cascode gates sit at VDD in power-down and leak there
-xlegf lf mid VSS VSS sg13_lv_nmos w=4.8u l=4u ng=16 $ 8 units, codes 2 to 29 span 10 to 37
-xcasf cf VBN lf VSS sg13_lv_nmos w=2.4u l=0.5u ng=8 $ weak inversion cascode
+xlegf lf mid VSS VSS sg13_lv_nmos w=3.6u l=4u ng=12 $ 6 units, codes 2 to 29 span 8 to 35
+xcasf cf VBN lf VSS sg13_lv_nmos w=1.8u l=0.5u ng=6 $ weak inversion cascode
 xswf VBP pdb cf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches code switches
 
 * binary legs

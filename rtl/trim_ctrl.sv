@@ -1,10 +1,12 @@
 `timescale 1ps / 1ps
 
 module trim_ctrl #(
-    // the typical ring's periods in 400 ns where the output lobe is 585 ps: the model bench's run
-    // at typ (2026-12-21, 23:44 UTC, extracted core, supply network, codes 2, 16 and 29) puts
-    // 585 ps at code 9.55, where the ring's half period is 563.0 ps, 355.3 periods in 400 ns
-    parameter logic [9:0] TARGET = 10'd355,
+    // The model bench's run at typ (2026-12-21, 23:44 UTC, extracted core, supply network, fit
+    // over codes 2, 16 and 29) puts a 585 ps output lobe at 355.3 periods in 400 ns. The slow
+    // corners reach only 349.2 (slow_hot) and 358.4 (slow_cold) at code 29 (range bench,
+    // 2026-12-22, 00:06 UTC), and their lobes are 585 ps near 344, so the target sits at 345, where
+    // the same fit gives 602.6 ps at typ.
+    parameter logic [9:0] TARGET = 10'd345,
     // a 16-to-8 code step comes within 0.1 of a step in 10.3 cycles at worst (fast_hot with the
     // reference at 4.5 uA, settling bench 2026-12-21), and 8 to 4 at ff 1.08 V 85 C in 9.9
     parameter int SETTLE_CYCLES = 13

@@ -2,7 +2,7 @@ range bench: line 1 with the bias bank as in the macro, ring count and lone lobe
 * The start of the ring kicks VBN up and VBP down by about a millivolt, and the bank takes some
 * 300 ns to bring them back, so the period is averaged over the last 100 ns of a 400 ns ring only.
 * search_count takes the ring from its third rise instead, as the search's window does.
-* F + S/(8 + code) is fitted through codes 2 and 29 to the rising delay (TAP1 to B) and to the
+* F + S/(6 + code) is fitted through codes 2 and 29 to the rising delay (TAP1 to B) and to the
 * lobe at P. units_585 is the bank current a 585 ps lobe needs, and the third run is at the code
 * that this means, clamped to 0..31 (1000 units stands for a lobe that no current brings down).
 * No XSPICE instance is present, so trtol is set here. Against reltol 1e-4 and a 10 ps maximum step
@@ -128,19 +128,19 @@ foreach tag c2 c29 cneed
     set runcode = 29
   end
   if pass = 2
-    * fits through codes 2 and 29: x = 1/(8 + code)
-    let dx = 1/10 - 1/37
+    * fits through codes 2 and 29: x = 1/(6 + code)
+    let dx = 1/8 - 1/35
     let s_rise = ($rise_c2 - $rise_c29)/dx
-    let f_rise = $rise_c2 - s_rise/10
+    let f_rise = $rise_c2 - s_rise/8
     let s_lobe = ($lobe_c2 - $lobe_c29)/dx
-    let f_lobe = $lobe_c2 - s_lobe/10
+    let f_lobe = $lobe_c2 - s_lobe/8
     let f_ps = f_rise*1e12
     let lobe_f_ps = f_lobe*1e12
     let units_585 = 1000
     if lobe_aim > f_lobe
       let units_585 = s_lobe/(lobe_aim - f_lobe)
     end
-    let code_585 = floor(units_585 - 8 + 0.5)
+    let code_585 = floor(units_585 - 6 + 0.5)
     let code_run = code_585
     if code_run < 0
       let code_run = 0
