@@ -138,6 +138,20 @@ Fixed leg and unit on the stacked diodes
    stays two 0.3u/4u leg fingers with the reference at 41 fingers. The needs and the codes where
    the searches end are given in trim range, "Range with stacked diodes".
 
+Unit widened after the glitch generator's change
+   With the glitch generator's PMOS at minimum length and the supply network in the benches, a
+   lobe at a given current grew by about 30 ps against the line, so every corner needs more of
+   the bank. On the 8-unit fixed leg with the reference at 41 fingers, the pulser ended its
+   searches at code 31 at slow_cold and slow_hot, with 344.2 and 343.1 periods against the
+   typical fit's 355 (pulser bench at the four locked corners, 2026-12-21, 23:40 UTC, extracted
+   core). Fix: the reference has 30 fingers, so a unit carries 1.37 times the current, and the
+   fixed leg is 6 units (12 leg fingers, 6 cascode fingers), so codes 2 to 29 span 8 to 35 units.
+   The range bench at the six corners (2026-12-22, 00:06 UTC) then puts a 585 ps lobe at P at
+   9.09 units (fast_hot), 9.65 (fast_low), 12.27 (typ), 14.85 (slow_high), 28.52 (slow_cold)
+   and 29.86 (slow_hot). The ring's count flattens at the top of the slow corners' range, 349.2
+   periods at code 29 at slow_hot, so the target also moved (trim logic, "Target above the slow
+   corners' reach").
+
 Pin switch at minimum length
    The 0.5u/1u pin switch leaked 7.0 nA into IREF at fast_hot against the 3 nA that the
    power-down budget gives the pin. At 0.13 um a 0.3u switch leaked little but passed only
@@ -778,6 +792,14 @@ Bias held to the wrong rail
    the positive lobe at typ, but slowed the bias after a wake to a time constant of about
    0.4 us at fast_hot, past the wake wait, so it was taken out again.
 
+Imbalance deck stopped on the bond wire
+   With the supply network and the stacked bank, the imbalance deck stopped at typ with too
+   small a time step on the VDD bond wire's inner node, 171 ns into its 200 ns supply ramp, and
+   at 1.14 V 99 ns into the 200 ns ramp of its held code; the bank is awake in that deck from the
+   start. method=gear stopped the same way, while a 1 us ramp and a steady supply both ran and
+   gave the same lobes within 0.3 ps (591.3 and 594.6 ps at code 9, 2026-12-21, 23:43 UTC). Fix:
+   the supply and the held code are steady from the start, as in the range and model decks.
+
 Pulser
 ------
 
@@ -1003,13 +1025,17 @@ Power bench with the switched outputs held
    low would fail. The held code must follow the typical pulser run whenever the bank or the
    line changes.
 
-Pulser bench twice as long
+Pulser bench time
    In run I the pulser bench took 60.4, 57.6, 55.2 and 67.4 minutes (typ, slow_cold, slow_hot,
-   fast_hot) on one core, against 47.3, 30.1, 29.6 and 56.0 minutes in run G: the slow corners
-   took 1.9 times as long with release 0.4's cells, which switch harder and hold more devices in
-   the lobe's and the ring's paths. slow_cold took 195192 accepted and 94759 rejected time
-   points. The cause was not traced further, and no looser step setting is allowed. Open
-   (``ci_time``).
+   fast_hot) inside the sign-off run, and 94 % of its time points fell in the ring windows. The
+   tstep argument forces no time points: a copy of the pulser deck run to the first whole window
+   took 64,005 time points with a tstep of 5 ps and 64,001 with 200 ps, in 264 and 265 s
+   (2026-12-21, 21:40 UTC). The search now counts five windows where it counted seven, and the
+   deck's READY and TRIM_OK bridges drive their pads without kit buffers. On one core, with other
+   simulations beside it, the pulser at typ then took 991 s, 839,535 iterations and 162,118
+   accepted time points (2026-12-21, 21:35 UTC, before the supply network), against about 216,000
+   in run I. With the supply network it took 1133 s at typ (2026-12-21, 23:40 UTC). Times inside
+   a sign-off run are longer, because eight simulations share the machine.
 
 Layout
 ------
@@ -1133,6 +1159,15 @@ TRIM_OK low after a search that ended within a step
    Only code 0, which is never a trial, is counted once more when every trial was dropped. This
    also takes two of the seven windows out of each search. The logic bench checks TRIM_OK against
    the trials' own counts in every harness, with a harness that ends at code 0 within range.
+
+Target above the slow corners' reach
+   The fit of the model bench at typ on the merged cells (2026-12-21, 23:44 UTC) puts a 585 ps
+   output lobe at 355.3 periods, but at slow_hot the ring counts only 349.2 periods at code 29
+   even on the widened bank, and a lobe there is 585 ps near 344 periods, because the slow
+   corners' lobes are shorter against the ring than typ's (``lobe_tracking``). Fix: the target
+   is 345 periods, which every corner reaches with codes to spare, and the same fit gives
+   602.6 ps at typ. The model bench's own search then ends at code 6 at typ, with the extracted
+   core's lobes at 604.5 and 603.5 ps (2026-12-22, 00:09 UTC).
 
 Metastability not simulated
    The logic bench runs the behavioural description in Icarus, so a synchroniser of one stage
