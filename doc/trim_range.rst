@@ -539,3 +539,90 @@ four locked corners.
 At slow_cold TRIM_OK stayed low after a search that ended 0.35 steps from the target. One code
 moves the count there by about 2.8 periods, and the verify's counts at the final and the next
 code did not straddle the target. The crossed corners have no pulser run.
+
+Range of release 0.5
+--------------------
+
+The glitch generator's PMOS returned to minimum length behind a header, the H-bridge moved to
+VDDO and VSSO, and every bench feeds its supply pins through 1 nH and 0.5 ohm. A lobe at a given
+current then grew by about 30 ps, so the slow corners ran out of codes on the 8-unit leg. The
+reference now has 30 fingers, a unit is two leg fingers of it (1.37 times the current of a unit
+of 41), and the fixed leg is 6 units, so codes 2 to 29 span 8 to 35 units and the range deck fits
+F + S/(6 + code). The target is 345 periods (trim logic, "Target above the slow corners' reach").
+
+Range bench on the extracted core with the supply network, ``signoff sim
+benches/blocks/blocks.toml range`` at the six corners (2026-12-22, 23:59 to 00:06 UTC, six runs at
+once). Counts are periods in 400 ns, and the lobe is at P. The need for the target is the bank
+current at 345 periods from half the ring period fitted through codes 2 and 29; at slow_hot the
+count flattens at the top codes (343.9 at code 24, 349.2 at code 29), so that fit overstates its
+need there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring count, code 2 / 29
+     - Lobe at P, code 2 / 29
+     - F, ps
+     - Rise less half ring, code 2 / 29
+     - Lobe at P less half ring, code 2 / 29
+     - Need for 585 ps at P, units (code)
+     - Need for 345 periods, units
+   * - fast_low
+     - 307.5 / 542.5
+     - 647.7 / 364.5
+     - 235.3
+     - -53.5 / -50.7
+     - -2.8 / -4.1
+     - 9.65 (4)
+     - 9.92
+   * - fast_hot
+     - 316.2 / 714.6
+     - 641.5 / 282.6
+     - 136.3
+     - -26.6 / -36.3
+     - 9.1 / -2.7
+     - 9.09 (3)
+     - 9.04
+   * - typ
+     - 260.9 / 536.8
+     - 762.2 / 369.5
+     - 209.0
+     - -53.8 / -48.4
+     - -4.4 / -3.1
+     - 12.27 (6)
+     - 12.62
+   * - slow_high
+     - 220.0 / 521.2
+     - 897.9 / 374.7
+     - 179.4
+     - -58.9 / -51.1
+     - -11.1 / -9.0
+     - 14.85 (9)
+     - 15.49
+   * - slow_cold
+     - 186.9 / 358.4
+     - 1047.9 / 551.6
+     - 337.3
+     - -90.6 / -74.0
+     - -22.0 / -6.5
+     - 28.52 (23)
+     - 30.62
+   * - slow_hot
+     - 206.9 / 349.2
+     - 950.5 / 565.4
+     - 382.0
+     - -89.6 / -77.7
+     - -16.1 / -7.4
+     - 29.86 (24)
+     - 33.04
+
+The bank spread bench on this bank (2026-12-22, 00:13 to 00:17 UTC, 30 samples) gives a combined
+sigma of 1.68 % at fast_hot (code 3) and 0.85 % at slow_hot (code 25), against 1.73 % and 0.91 %
+on the 8-unit bank, whose diodes are the same; the other corners' sigmas are taken from the
+section above. At 3 sigma either side the needs for 345 periods then run from 8.61 units
+(fast_hot, 3 sigma strong, 0.61 units above F0 + 2) to 33.90 units (slow_hot, 3 sigma weak, 1.10
+units below F0 + 29), and the needs for 585 ps at P from 8.65 to 30.64 units, so every locked and
+crossed corner keeps its need inside the codes at nominal and at 3 sigma. F is still over its
+bound at both slow corners, fast_hot and fast_low, and the rise less half the ring moves by 36.8
+ps between fast_hot and slow_cold at code 2.
