@@ -551,7 +551,7 @@ of 41), and the fixed leg is 6 units, so codes 2 to 29 span 8 to 35 units and th
 F + S/(6 + code). The target is 345 periods (trim logic, "Target above the slow corners' reach").
 
 Range bench on the extracted core with the supply network, ``signoff sim
-benches/blocks/blocks.toml range`` at the six corners (2026-12-22, 23:59 to 00:06 UTC, six runs at
+benches/blocks/blocks.toml range`` at the six corners (2026-12-21, 23:59, to 2026-12-22, 00:06 UTC, six runs at
 once). Counts are periods in 400 ns, and the lobe is at P. The need for the target is the bank
 current at 345 periods from half the ring period fitted through codes 2 and 29; at slow_hot the
 count flattens at the top codes (343.9 at code 24, 349.2 at code 29), so that fit overstates its
