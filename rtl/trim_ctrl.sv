@@ -4,10 +4,11 @@ module trim_ctrl #(
     // The model bench's run at typ (2026-12-21, 23:44 UTC, extracted core, supply network, fit
     // over codes 2, 16 and 29) puts a 585 ps output lobe at 355.3 periods in 400 ns. The slow
     // corners reach only 349.2 (slow_hot) and 358.4 (slow_cold) at code 29 (range bench,
-    // 2026-12-22, 00:06 UTC), and their lobes are 585 ps near 345. fast_hot counts 346.1 at code
-    // 3 and 318.2 at code 2, so a target of 345 ended it at code 2 with a 666 ps lobe
-    // (clean-clone CI run, 2026-12-22, 00:40 UTC); at 347 it ends at code 3.
-    parameter logic [9:0] TARGET = 10'd347,
+    // 2026-12-22, 00:06 UTC), and their lobes are 585 ps near 345. At slow_hot a code moves the
+    // ring by about one period, and the search's count runs about 1.4 periods below the ring's
+    // periods in 400 ns, so a target of 347 ended slow_hot at code 28 with a trim error of 1.41
+    // steps (clean-clone CI run, 2026-12-22, 01:12 UTC); at 345 it ends at code 25 with 0.28.
+    parameter logic [9:0] TARGET = 10'd345,
     // a 16-to-8 code step comes within 0.1 of a step in 10.3 cycles at worst (fast_hot with the
     // reference at 4.5 uA, settling bench 2026-12-21), and 8 to 4 at ff 1.08 V 85 C in 9.9
     parameter int SETTLE_CYCLES = 13
