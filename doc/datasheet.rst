@@ -56,23 +56,23 @@ CODE, RING_EN, TX_EN, READY and TRIM_OK, all of them kit cells.
    :width: 100%
    :alt: drawn core, devices and routing
 
-The figures in this datasheet come from run I unless they name another source. Run I is the
-``.ci/run`` of commit df9bc0a in a clean clone with an empty HOME (2026-12-21, 14:55 to 16:13 UTC),
-which ended ``SIGNOFF PASS`` for both configurations. Its pulser, power and powerdown testbenches
-simulate the extracted core (capacitance only, fingers merged), and its imbalance testbench the
-same extraction with every finger its own device, each with the trigger buffer and the bias bank
-as schematics with estimated wire loads, so signoff labels their figures "schematic". The pulser
-testbench runs logic_power's function (clock entry, reset synchronizer and isolation) in the
-Icarus cosimulation together with the whole of trim_ctrl, and kit buffers drive the logic's
-outputs into the transmitter. It does not hold logic_power's kit cells, because with them on the
-clock its transient stopped with too small a time step at both slow corners. This is an open
-item (see `Unmet`_). The power testbench holds logic_power in transistors with the switched
-outputs held at code 5, and the powerdown testbench holds logic_power and the flow's netlist of
-the switched logic as kit-cell transistors. The model bench fits its parameters to the extracted
-core with kit buffers in place of the logic's outputs. The plots of this datasheet, and the
-figures marked ``make plots``, come from run I's pulser waveforms at the four locked corners
-through ``doc/plots.py`` (run folder ``build/signoff/lompulse/spec`` of the clean clone, run name
-"run I").
+The figures in this datasheet come from run L unless they name another source. Run L is the
+``.ci/run`` of commit e71a3b9 in a clean clone with an empty HOME (2026-12-22, from 01:13 UTC).
+Its pulser, power and powerdown testbenches simulate the extracted core (capacitance only,
+fingers merged), and its imbalance testbench the same extraction with every finger its own
+device, each with the trigger buffer, the bias bank and the decoupling as schematics with
+estimated wire loads, so signoff labels their figures "schematic". Every testbench that holds the
+transmitter feeds VDD, VSS, VDDO and VSSO each through 1 nH and 0.5 ohm from its source, with no
+decoupling outside the macro. The pulser testbench runs logic_power's function (clock entry,
+reset synchronizer and isolation) in the Icarus cosimulation together with the whole of
+trim_ctrl, and kit buffers drive the logic's outputs into the transmitter. It does not hold
+logic_power's kit cells, because with them on the clock its transient stopped with too small a
+time step at both slow corners. This is an open item (see `Unmet`_). The power testbench holds
+logic_power in transistors with the switched outputs held at code 6, and the powerdown testbench
+holds logic_power and the flow's netlist of the switched logic as kit-cell transistors. The model
+bench fits its parameters to the extracted core with kit buffers in place of the logic's
+outputs. The plots of this datasheet, and the figures marked ``make plots``, come from PLOTS_RUN's
+pulser waveforms at the four locked corners through ``doc/plots.py``.
 
 Operation
 ---------
@@ -102,7 +102,7 @@ settle and decides the five bits of CODE from the most significant one down, sta
 delay_line1 into a ring through its input select, and counts the ring over eight CLK cycles
 (400 ns). The ring stops one cycle after the window closes, and the count is read one cycle after
 that. A larger code gives more starving current and a larger count. A bit is kept when the count
-is at or below the target of 331 ring periods, so the search ends on the largest code whose ring
+is at or below the target of 345 ring periods, so the search ends on the largest code whose ring
 is no faster than the target.
 
 The final code is the last trial that was kept, and the code above it is the last trial that
@@ -230,117 +230,127 @@ Results
      - extracted core
    * - positive lobe width
      - 500 to 700 ps
-     - 595.1 to 595.7
-     - 568.7 to 569.6
-     - 567.3 to 567.8
-     - 611.3 to 611.8
+     - 603.6 to 604.6
+     - 572.7 to 573.8
+     - 584.2 to 585.6
+     - 666.2 to 666.8
      - extracted core
    * - negative lobe width
      - 500 to 700 ps
-     - 600.0 to 600.4
-     - 574.6 to 576.8
-     - 571.3 to 572.3
-     - 617.1
+     - 604.0 to 604.1
+     - 572.8 to 575.8
+     - 584.4 to 584.9
+     - 665.9 to 666.3
      - extracted core
    * - output swing, peak to peak
      - at least 400 mV
-     - 1016
-     - 701
-     - 646
-     - 1324
+     - 1013
+     - 694
+     - 642
+     - 1314
      - extracted core
    * - energy in 100 to 960 MHz
      - at least 50 %, stretch 65 %
-     - 91.3
-     - 93.3
+     - 90.4
      - 93.5
-     - 88.9
+     - 94.0
+     - 89.7
      - extracted core
    * - trim error (code steps)
      - at most 1
-     - 0.59
-     - 0.42
-     - 0.03
-     - 0.24
+     - 0.34
+     - 0.02
+     - 0.28
+     - 0.96
      - extracted core, logic in d_cosim
    * - final code, TRIM_OK
-     -
-     - 5, high
-     - 20, high
-     - 21, high
+     - 
+     - 6, high
+     - 23, high
+     - 25, high
      - 2, high
      - extracted core, logic in d_cosim
    * - lobe less half the ring period at the final code (positive lobe)
-     -
-     - -21.9
-     - -37.5
-     - -36.8
-     - -0.5
+     - 
+     - +15.3
+     - -5.8
+     - +6.4
+     - +38.1
      - extracted core, logic in d_cosim
    * - lobe-area imbalance, 30 mismatch samples
      - at most 10 %
-     - 2.07 worst
-     -
-     -
-     -
+     - 2.27 worst
+     - 
+     - 
+     - 
      - extracted core, every finger its own device
    * - average power at 1 MHz (uW)
      - at most 60
-     - 28.15
-     -
-     -
-     -
-     - extracted core, logic_power in transistors, switched outputs held at code 5
+     - 27.73
+     - 
+     - 
+     - 
+     - extracted core, logic_power in transistors, switched outputs held at code 6
+   * - VDDO charge per doublet (project row)
+     - at least 3.5 pC
+     - 7.00
+     - 
+     - 
+     - 
+     - extracted core, switched outputs held at code 6
    * - power-down current (nA)
-     - at most 1000, stretch 100 at 85 C
-     -
-     -
-     - 29.5
-     - 938.9
+     - at most 1000, project budget 650, stretch 100 at 85 C
+     - 
+     - 
+     - 18.3
+     - 866.5
      - extracted core, all logic in transistors
    * - model lobe width against the extracted core
      - within 8 %
-     - 0.52
-     - 1.19
-     - 0.96
-     - 0.53
+     - 2.74
+     - 0.34
+     - 0.19
+     - 2.54
      - model
    * - model lobes after its own search (project rows)
      - 500 to 700 ps
-     - 598.4, 603.2
-     - 577.2, 584.6
-     - 572.2, 576.0
-     - 608.5, 613.8
+     - 618.9, 620.0
+     - 578.9, 576.5
+     - 591.4, 591.1
+     - 622.4, 622.5
      - model
    * - lobe-area imbalance of the core at a fixed bias (project row)
      - at most 10 %
-     - 0.01 to 0.09 over the four corners
-     -
-     -
-     -
+     - 1.24 to 2.68 over the four corners
+     - 
+     - 
+     - 
      - layout
 
-The figures are from run I. *Extracted core* marks a figure of the whole pulser on the extracted
-core, *layout* one of the extracted core alone, and *model* one of the real-number model. signoff
-labels the pulser, imbalance and model figures "schematic", because the trigger buffer, the bias
-bank and logic_power are not drawn. Every search ends inside the bank and raises TRIM_OK, and
-after it the lobes lie between 567.3 and 617.1 ps. The lobe less half the ring period is printed
-by the pulser testbench and is held to +/- 20 ps about typ by the plan; fast_hot is 21.4 ps from
-typ (see `Unmet`_).
+The figures are from run L. *Extracted core* marks a figure of the whole pulser on the extracted
+core with 1 nH and 0.5 ohm on every supply pin, *layout* one of the extracted core alone, and
+*model* one of the real-number model. signoff labels the pulser, imbalance and model figures
+"schematic", because the trigger buffer, the bias bank, logic_power and the decoupling are not
+drawn yet. Every search ends inside the bank and raises TRIM_OK, and after it the lobes lie
+between 572.7 and 666.8 ps. fast_hot ends at code 2, because code 3 counts 346.1 periods against
+the target of 345, and one code moves its lobe by about 51 ps, so its lobes lie above the plan's
+window of 560 to 650 ps (see `Unmet`_). The lobe less half the ring period is printed by the
+pulser testbench and is held to +/- 20 ps about typ by the plan; fast_hot is 22.8 ps from typ.
 
 Each pulser figure is given for the three armed triggers of the run (two with 0.1 ns edges, one
 with a 2 ns edge), as a range where they differ. The swing and the band energy are the least of
 the three. The trim error is \|N_target - N(CODE)\| over N(CODE+1) - N(CODE), from the ring
-period on node B in the final and verify windows, and reads 99 where the search ran out of
-range; it did not in run I. The doublet count subtracts any stray lobe group, so the held TRIG and the edges during
-the search fired nothing at every locked corner.
+period on node B in the windows where the search counted the final code and the code above it,
+and reads 99 where the search ran out of range; it did not in run L. The doublet count
+subtracts any stray lobe group, so the held TRIG and the edges during the search fired nothing at
+every locked corner.
 
 The logic rows have no corner. The logic bench and the reset test of trim_ctrl in Icarus give no
 failure and no unknown output, and the kit's OpenROAD flow on the switched part gives a setup
-slack of +0.149 ns, a hold slack of +0.116 ns (the worse of the slow and fast library corners,
-with a 5 % derate) and no routing violation. The planted faults (IREF switch always on, verify
-step keeping the next code, a slip in the length of the line's second NMOS starver, and a rail
-strap short in the core's layout) were each caught in run I.
+slack of +0.126 ns, a hold slack of +0.114 ns (the worse of the slow and fast library corners,
+with a 5 % derate) and no routing violation. The planted faults (IREF switch always on, TRIM_OK
+raised at the top of the range, a slip in the length of the line's second NMOS starver, and a
+rail strap short in the core's layout) were each caught in run L.
 
 .. image:: doublet_spectrum.png
    :alt: energy spectral density of one doublet at typ and fast_hot with the band marked
@@ -351,14 +361,12 @@ band-energy figure. fast_hot is shown beside typ because it keeps the least ener
 Power
 -----
 
-At 1 MHz and typ the supply pin draws 18.35 uA and the IREF pin 5.11 uA, 28.15 uW in all (run I,
-power testbench). The testbench holds the switched logic's outputs at code 5, where the typical
-search of run I ended, with kit buffers on the virtual supply, and keeps logic_power in
-transistors. The triggers start after the logic's wake wait with CLK still running, and the
-average spans two whole periods, each holding one doublet, which the testbench counts (row
-power_doublets). The figure is 2.7 uW above release 0.3's 25.49 uW: at the typical code the
-bank's legs and their copy carry about 15 % more current, and the wider line and select leak
-more, but the parts were not run apart. The switched logic's own
+At 1 MHz and typ the VDD pin takes 13.19 uW, the VDDO pin 8.40 uW and the IREF pin 6.14 uW,
+27.73 uW in all (run L, power testbench), and VDDO gives 7.00 pC a doublet. The testbench holds
+the switched logic's outputs at code 6, where the typical search of run L ends, with kit buffers
+on the virtual supply, and keeps logic_power in transistors. The triggers start after the logic's
+wake wait with CLK still running, and the average spans two whole periods, each holding one
+doublet, which the testbench counts (row power_doublets). The switched logic's own
 current is not in the figure. That current is the CLK it still receives at its closed clock gate
 after READY (about 0.3 uW by the estimate of the design review, m5) and its leakage. Between
 pulses the bias bank and the reference are the only static load, so the average power falls
@@ -395,10 +403,9 @@ pulser testbench.
      - 0.3 nA
      - 3.3 mV
 
-The figures are from 2026-12-21, 22:18 UTC, with the changes after release 0.4. The two readings
-differ by 0.67 % at fast_hot and by 17 % at slow_hot, where the clock edges in one average move
-the figure of about 20 nA by more than 1 % (design notes, "Clock edges in the power-down
-average"). The budget below is kept at fast_hot, where the limit applies.
+The figures are from run L, with VDD, VDDO and IREF each through its own 0 V source and the
+supply steady from the start. The two readings differ by 0.012 % at fast_hot and by 0.30 % at
+slow_hot. The budget below is kept at fast_hot, where the limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -413,13 +420,13 @@ average"). The budget below is kept at fast_hot, where the limit applies.
        generator 18.4 nA and the dummy select 1.0 nA (design notes, "Sleep device on the lines")
    * - of which the H-bridge
      - 100 nA
-     - 88.0 nA in the short power-down copy of release 0.4's core
+     - 87.1 nA at the VDDO pin (run L)
    * - of which the delay lines
      - 200 nA
      - 539.1 nA, on VDD
    * - IREF pin
      - 3 nA
-     - 7.0 nA, with the pin at VDD
+     - 1.45 nA, with the pin at VDD (run L)
    * - logic_power's always-on cells
      - 150 nA
      - 124 nA for this line and the next together in release 0.3, by difference (run G's total
@@ -429,13 +436,13 @@ average"). The budget below is kept at fast_hot, where the limit applies.
      -
    * - total
      - 650 nA (limit 1000 nA)
-     - 888.0 nA, over the budget's total and within the limit
+     - 866.5 nA (VDD 777.9, VDDO 87.1, IREF 1.45), over the budget's total and within the limit
 
 Release 0.4's wider line, select and glitch generator raised the total from 783.7 nA (run H) to
 1074.8 nA before the glitch generator's and the select's enable PMOS went to 0.2 um, and it was
 938.9 nA in run I. After release 0.4 the glitch generator's PMOS went back to 0.13 um behind
-a header of its own and the dummy select became gate-only, and the bench reads 888.0 nA with the
-rails settled. Kit flops leak about 21 nA each at fast_hot (design review, L3), which is why the 34
+a header of its own, the dummy select became gate-only and the IREF pin switch a short NMOS, and
+the bench reads 866.5 nA with the rails settled (run L). Kit flops leak about 21 nA each at fast_hot (design review, L3), which is why the 34
 flops of the switched logic sit behind the header. The 100 nA stretch target at 85 C is met at
 slow_hot and missed at fast_hot.
 
@@ -643,33 +650,37 @@ The rows and targets below are not met, with the best figure recorded for each. 
        testbenches.
    * - power-down stretch
      - 100 nA at 85 C
-     - 938.9 nA at fast_hot (29.5 nA at slow_hot), run I. A stretch row, printed only.
+     - 866.5 nA at fast_hot (18.3 nA at slow_hot), run L. A stretch row, printed only.
+   * - power-down budget (project row powerdown_budget)
+     - 650 nA for the whole macro at fast_hot
+     - 866.5 nA in run L
    * - analog power-down share
-     - 600 nA at fast_hot
-     - 670.6 nA for the core's blocks alone in a short power-down copy at fast_hot (design notes,
-       "Wide line against power-down leakage"), without the bias bank and the trigger buffer
+     - 400 nA at fast_hot, of which the lines 200 nA
+     - both lines draw 539.1 nA as schematics and stay on VDD (design notes, "Sleep device on the
+       lines")
    * - lobes on the supply network
      - lobes within 3 ps of the ideal-supply run with 1 nH and 0.5 ohm on every supply pin
      - +10.2 and +4.4 ps at typ, +14.7 and +17.4 ps at fast_hot (doublet testbench at code 5,
-       extracted core, 2026-12-21), from the bridge's trailing edges (design notes, "Lobe tail
-       through the bridge's live rails")
+       extracted core, 2026-12-21, 22:16 UTC, on the bank before the stacked diodes), from the
+       bridge's trailing edges (design notes, "Lobe tail through the bridge's live rails"); not
+       run again on the final bank
    * - lobe tracking
      - lobe less half the ring period within +/- 20 ps of its typical value at every locked and
        crossed corner
-     - after the search in run I the positive lobe less half the ring period is -21.9 ps at typ
-       and -37.5, -36.8 and -0.5 ps at slow_cold, slow_hot and fast_hot, 21.4 ps from typ at
-       fast_hot; no search testbench runs at the crossed corners. At P it lies within 18 ps of
-       typ at all six corners on the range testbench (extracted core, trim range, "Range of
-       release 0.4")
-   * - trim range margin
-     - every corner needs F0 + 2 to F0 + 29 bank units, and one code moves the lobe by at most
-       30 ps where each corner ends
-     - the target needs 14.25 units at fast_hot (F0 + 2.25) to 34.95 at slow_hot with F0 = 12,
-       and one code moves the lobe by 33.1 ps at fast_hot's code, on the range testbench
+     - after the search in run L the positive lobe less half the ring period is +15.3 ps at typ
+       and -5.8, +6.4 and +38.1 ps at slow_cold, slow_hot and fast_hot, 22.8 ps from typ at
+       fast_hot. At P the range testbench gives -4.4 ps at typ and -22.0 ps at slow_cold at code 2
+       (trim range, "Range of release 0.5")
+   * - lobe window
+     - lobes after the search within 560 to 650 ps at every corner, at nominal and at 3 sigma of
+       the bank's mismatch
+     - 666.8 ps at fast_hot in run L, which ends at code 2 with a step of about 51 ps; the other
+       locked corners lie within 572.7 to 604.6 ps, and the pulser at the crossed corners with a
+       target of 347 periods gave 615.8 ps (fast_low) and 609.5 ps (slow_high)
    * - line fixed delay
      - at most 300 ps at the slow corners and 110 ps at fast_hot and fast_low
-     - 330.0 and 368.4 ps at slow_cold and slow_hot, 204.3 ps at fast_low (108.7 ps at fast_hot,
-       met), on the range testbench
+     - 337.3 and 382.0 ps at slow_cold and slow_hot, 235.3 ps at fast_low and 136.3 ps at
+       fast_hot, on the range testbench with the supply network
    * - glitch generator width error
      - within +/- 5 ps of its typical value
      - positive lobe 47.5 (fast_hot) to 107.8 ps (slow_cold) short of the line offset against
@@ -678,11 +689,11 @@ The rows and targets below are not met, with the best figure recorded for each. 
    * - bias shift between ring and pulse
      - 6 ps
      - 31 ps at fast_hot, code 2 (design notes, "Ring faster than a lone pulse"), on release
-       0.3's cells; not run again
+       0.3's cells; not run again on release 0.4's or 0.5's
    * - rising delay against the ring
      - rising delay less half the ring period within +/- 6 ps of its typical value
-     - -56 ps at typ and -28.2 (fast_hot) to -89.0 ps (slow_cold) on the range testbench; the
-       select now lies in the lobe's span ahead of TAP1, so this rise leaves it out
+     - -53.8 ps at typ and -26.6 (fast_hot) to -90.6 ps (slow_cold) at code 2 on the range
+       testbench; the select lies in the lobe's span ahead of TAP1, so this rise leaves it out
    * - metastability of the window synchronizer (not in ``signoff/pending``)
      - shown in a testbench
      - not simulated, because the logic bench runs the behavioural description (design notes,

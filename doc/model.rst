@@ -68,14 +68,14 @@ three widths or half periods. The other parameters come from the code 16 run. Th
 the model's own search, fires two triggers and runs the extracted core at the model's code. It
 prints ``lobe_error_pct``, the worse lobe of the model against the extracted core, with every
 parameter. The table below holds the parameters that the model bench fitted at the four locked
-corners in ``make model`` on the cells of release 0.4 (2026-12-21, 14:45 to 14:57 UTC, build/sim/model,
-at the circuit of run I). The model's lobes against the extracted core at each corner, and its
+corners in ``make model`` on the cells of release 0.5 (2026-12-22, 01:15 to 01:20 UTC, build/sim/model,
+at the circuit of run L, with the supply network). The model's lobes against the extracted core at each corner, and its
 power at 1 MHz, are given in the datasheet ("Model").
 
 Note that the schematic cells are not used for the parameters: their estimated wire loads
 overstate the extraction's (trim range, "Range of release 0.3").
 
-.. list-table:: Parameters of the model bench, release 0.4
+.. list-table:: Parameters of the model bench, release 0.5
    :header-rows: 1
 
    * - Parameter
@@ -84,64 +84,66 @@ overstate the extraction's (trim range, "Range of release 0.3").
      - slow_hot
      - fast_hot
    * - code after the model's search
-     - 5
-     - 20
-     - 21
-     - 2
+     - 6
+     - 23
+     - 23
+     - 3
    * - TRIM_OK after the model's search
      - high
      - high
      - high
      - high
    * - BASE_UNITS
-     - 12.59
-     - 12.72
-     - 15.03
-     - 17.57
+     - 6.91
+     - 6.63
+     - 9.76
+     - 11.96
    * - RING_FIXED_PS, RING_STARVED_PS
-     - 227.1, 6839
-     - 378.4, 7587
-     - 400.1, 7503
-     - 81.7, 10234
+     - 235.7, 4634
+     - 382.5, 5836
+     - 376.5, 6796
+     - 83.3, 7444
    * - POS_FIXED_PS, POS_STARVED_PS
-     - 203.4, 6946
-     - 350.1, 7430
-     - 367.5, 7374
-     - 53.4, 10865
+     - 234.9, 4959
+     - 380.8, 5871
+     - 377.9, 6994
+     - 82.0, 8081
    * - NEG_FIXED_PS, NEG_STARVED_PS
-     - 202.3, 7051
-     - 353.3, 7569
-     - 368.2, 7490
-     - 50.6, 11025
+     - 238.3, 4930
+     - 384.9, 5678
+     - 382.9, 6823
+     - 91.6, 7941
    * - DELAY_PS, GAP_PS
-     - 609.6, 172.2
-     - 946.2, 282.1
-     - 950.4, 284.0
-     - 442.9, 122.0
+     - 560.7, 148.7
+     - 895.3, 260.8
+     - 884.5, 256.2
+     - 398.8, 96.4
    * - RISE_PS, FALL_PS
-     - 108.9, 114.7
-     - 183.2, 169.5
-     - 168.4, 172.2
-     - 76.2, 85.6
+     - 122.9, 120.5
+     - 201.7, 179.1
+     - 182.7, 178.2
+     - 79.2, 85.6
    * - HIGH_V, LOW_V
-     - 0.704, 0.197
-     - 0.532, 0.182
-     - 0.515, 0.192
-     - 0.904, 0.245
+     - 0.683, 0.180
+     - 0.526, 0.179
+     - 0.510, 0.189
+     - 0.866, 0.207
    * - ENERGY_PJ
-     - 8.34
-     - 6.77
-     - 6.43
-     - 10.47
+     - 8.77
+     - 6.84
+     - 6.50
+     - 10.09
    * - STATIC_UA (supply and IREF pin)
-     - 19.16
-     - 15.96
-     - 16.35
-     - 25.16
+     - 20.30
+     - 16.78
+     - 17.16
+     - 27.40
 
-At fast_hot and slow_hot the supply current does not grow in proportion to the bank's 12 fixed
-and 31 binary units, because leakage adds to it, so ``BASE_UNITS`` is a fitted constant there.
-The fit still holds the three runs and the core at the model's code within 1.2 %.
+The supply current does not grow in proportion to the bank's 6 fixed and 31 binary units at every
+corner, because leakage adds to it, so ``BASE_UNITS`` is a fitted constant. The fit holds the core
+at the model's code within 2.8 %. The model's search ends at the transistors' code at slow_cold,
+one code higher at fast_hot (3 against 2) and two codes lower at slow_hot (23 against 25), where
+one code moves the ring by about one period.
 
 Records
 -------
@@ -149,8 +151,8 @@ Records
 ``make model`` runs the model bench at the four locked corners into ``build/sim/model`` and then
 ``python3 -m measurements.model_records``, which writes the records below into ``doc/``. Each plot
 and file names the runs its parameters came from. The records in ``doc/`` were made by the
-``make model`` of the table above (2026-12-21, 14:45 to 14:57 UTC). ``model_lobes.png`` marks the
-585 ps that the target count is set for at typ.
+``make model`` of the table above (2026-12-22, 01:15 to 01:20 UTC). ``model_lobes.png`` marks the
+585 ps at the centre of the lobe budget.
 
 .. list-table::
    :header-rows: 1
@@ -160,18 +162,17 @@ and file names the runs its parameters came from. The records in ``doc/`` were m
      - Source
    * - ``model_psd.png``, ``model_psd.csv``
      - power in each 1 MHz into 100 ohm of a train of ten doublets at 1 MHz, with the share in
-       100 to 960 MHz (91.7 % at typ)
+       100 to 960 MHz (91.8 % at typ)
      - model, typ parameters
    * - ``model_power.png``, ``model_power.csv``
-     - average supply power from 10 kHz to 10 MHz pulse rate (23.1 uW at 10 kHz, 31.3 uW at
-       1 MHz, 106.4 uW at 10 MHz, typ)
+     - average supply power from 10 kHz to 10 MHz pulse rate (24.5 uW at 10 kHz, 33.1 uW at
+       1 MHz, 112.1 uW at 10 MHz, typ)
      - model, typ parameters
    * - ``model_lobes.png``, ``model_lobes.csv``
      - lobe width against code at each locked corner, with the model's fit
      - extracted core in the model bench's runs
 
 The train's spectrum is taken over whole periods from the first trigger, so its lines fall on the
-1 MHz bins. The transistor figures at typ for comparison are 91.3 % in band (pulser bench) and
-28.15 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both
-from run I. The model bench in run I gave the same parameters and lobes as the ``make model``
-above, to every digit printed.
+1 MHz bins. The transistor figures at typ for comparison are 90.4 % in band (pulser bench) and
+27.73 uW at 1 MHz (power bench, with CLK running and logic_power in transistors), both from
+run L.

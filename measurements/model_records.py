@@ -16,8 +16,8 @@ from measurements import model
 from measurements.waveform import WaveformError
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
-# the lobe that the search's target count is set for at typ (architecture, "Budgets"); the count
-# itself comes from the model bench's typical runs (rtl/trim_ctrl.sv, TARGET)
+# the centre of the lobe budget; the search's target count (rtl/trim_ctrl.sv, TARGET) sits a little
+# above it at typ, so that the slow corners reach it
 TARGET_LOBE_PS = 585.0
 BAND_HZ = (100e6, 960e6)
 TRAIN_RATE_HZ = 1e6
@@ -163,7 +163,7 @@ def plot(out, source, frequency, dbm, share, powers, lobes):
                   markerfacecolor="none", markersize=9)
     axis.axhspan(500, 700, color="tab:green", alpha=0.08)
     axis.axhline(TARGET_LOBE_PS, color="gray", linestyle="--", linewidth=0.8,
-                 label=f"{TARGET_LOBE_PS:.0f} ps, the lobe the target count is set for at typ")
+                 label=f"{TARGET_LOBE_PS:.0f} ps, the centre of the lobe budget")
     axis.set_xlabel("CODE")
     axis.set_ylabel("positive lobe width (ps)")
     axis.set_title("lobe against code: extracted core (dots), at the search's code (squares)",

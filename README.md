@@ -25,7 +25,7 @@ TRIG -->[trig_buf]---|------ A_IN ----->|->| SEL  FB = B |     | stage |      | 
  CLK, RST_N ->|  always on  |<--RING----|                         +------------+ P, N +---------+|
  PD --------->| +---------+ |  TX_EN    |                         | glitch_gen |----->| hbridge ||--> OUTP, OUTN
               | |trim_ctrl|-|---------->|                         +------------+      +---------+|
-              | |switched | |           +--------------------------------------------------------+
+              | |switched | |           +------------------------------------------ VDDO, VSSO --+
               +-+---------+-+--> READY, TRIM_OK
 ```
 
@@ -150,21 +150,22 @@ release 0.3, and the cause has not been traced. No looser step setting holds the
 
 | Command | What it does |
 |---|---|
-| `make doublet` | main job: the macro at code 5, where the typical search ends, answering one trigger through `signoff sim` at one corner (`CORNER=typ` by default), printing the doublet's figures and plotting it to `build/sim/doublet/typ/doublet.png`. It builds what it simulates and takes under a minute on a fresh clone |
+| `make doublet` | main job: the macro at code 6, where the typical search ends, answering one trigger through `signoff sim` at one corner (`CORNER=typ` by default), printing the doublet's figures and plotting it to `build/sim/doublet/typ/doublet.png`. It builds what it simulates and takes under a minute on a fresh clone |
 | `make check` | tests: `make deps`, then `make rtl` and `make test` |
 | `make deps` | installs numpy, scipy, pytest and matplotlib with pip into the interpreter that `PYTHON` names (default `python3`) |
 | `make test` | runs the tests of the measurement code, the logic and the scripts (pytest) and installs nothing |
 | `make pulser` | the whole pulser bench at one corner: power-down, wake, an aborted and a whole search, and three triggers |
+| `make pulser_crossed` | the whole pulser bench at fast_low and slow_high, one core each, with the figures in `build/crossed/pulser-DATE.txt` |
 | `make layout` | draws the core from the kit's PCells into `build/layout/core.gds` (with `$PYTHON_EXE`, which has the klayout module), for `signoff/core.toml`, and writes its extraction with merged fingers to `build/layout/core_pex.spice` for the long benches, and with every finger its own device to `build/layout/core_fingers.spice` for the imbalance bench |
 | `make logic` | runs the kit's OpenROAD flow on the switched part of trim_ctrl into `build/flow` (`flow/run.sh`) and writes its netlist as kit-cell SPICE to `build/logic/trim_ctrl.sp` for the powerdown bench |
 | `make model` | the model bench at the four locked corners into `build/sim/model`, then the model's records (`doc/model_*.png` and `.csv`) |
 | `make blocks` | every block bench of `benches/blocks/blocks.toml` at one corner (`CORNER=typ`), the range bench among them |
 | `make crossed` | every block bench at fast_low, slow_high and slow_cold, with the figures in `build/crossed/crossed-DATE.txt` |
-| `make drift` | the lobes at code 5 with VDD stepped by 5 % at each locked corner, for the error budget |
+| `make drift` | the lobes at code 6 with VDD stepped by 5 % at each locked corner, for the error budget |
 | `make signoff` | `signoff run signoff/lompulse.toml`, every bench at every corner of its rows |
 | `make plots` | the datasheet plots in `doc/` from the pulser waveforms of a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/lompulse/spec`), each naming `RUN_NAME` |
 
-`make doublet CORNER=fast_hot` runs the main job at another corner, still at code 5, which is
+`make doublet CORNER=fast_hot` runs the main job at another corner, still at code 6, which is
 not the code the search ends at there. The doublet bench's run folder, with the deck, its log and
 the waveform `doublet.raw`, is `build/sim/doublet/CORNER/spec/doublet/CORNER`. `make pulser`
 starts in a 100 us power-down, wakes, aborts one search with a PD pulse and runs one whole search
