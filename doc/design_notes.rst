@@ -1163,11 +1163,16 @@ TRIM_OK low after a search that ended within a step
 Target above the slow corners' reach
    The fit of the model bench at typ on the merged cells (2026-12-21, 23:44 UTC) puts a 585 ps
    output lobe at 355.3 periods, but at slow_hot the ring counts only 349.2 periods at code 29
-   even on the widened bank, and a lobe there is 585 ps near 344 periods, because the slow
+   even on the widened bank, and a lobe there is 585 ps near 345 periods, because the slow
    corners' lobes are shorter against the ring than typ's (``lobe_tracking``). Fix: the target
-   is 345 periods, which every corner reaches with codes to spare, and the same fit gives
-   602.6 ps at typ. The model bench's own search then ends at code 6 at typ, with the extracted
-   core's lobes at 604.5 and 603.5 ps (2026-12-22, 00:09 UTC).
+   is 345 periods, which every corner reaches with codes to spare. The search then ends at codes
+   6, 23, 25 and 2 (typ, slow_cold, slow_hot, fast_hot) with lobes of 572.7 to 666.8 ps (the
+   clean-clone CI run of 2026-12-22, 00:10 to 00:40 UTC). fast_hot ends at code 2 because code 3
+   counts 346.1 periods, and its lobe there is 666.8 ps. A target of 347 ended fast_hot at code 3,
+   but at slow_hot, where a code moves the ring by about one period and the search's window counts
+   about 1.4 periods fewer than the ring's mean period gives, the search ended at code 28 with a
+   trim error of 1.41 steps (clean-clone CI run, 2026-12-22, 00:41 to 01:12 UTC, stopped there).
+   The target stays at 345, and fast_hot's lobe stays open (``lobe_window``).
 
 Metastability not simulated
    The logic bench runs the behavioural description in Icarus, so a synchroniser of one stage
