@@ -333,7 +333,7 @@ core with 1 nH and 0.5 ohm on every supply pin, *layout* one of the extracted co
 "schematic", because the trigger buffer, the bias bank, logic_power and the decoupling are not
 drawn yet. Every search ends inside the bank and raises TRIM_OK, and after it the lobes lie
 between 572.7 and 666.8 ps. fast_hot ends at code 2, because code 3 counts 346.1 periods against
-the target of 345, and one code moves its lobe by about 51 ps, so its lobes lie above the plan's
+the target of 345, and one code moves its lobe by about 39 ps (model fit), so its lobes lie above the plan's
 window of 560 to 650 ps (see `Unmet`_). The lobe less half the ring period is printed by the
 pulser testbench and is held to +/- 20 ps about typ by the plan; fast_hot is 22.8 ps from typ.
 
@@ -674,7 +674,7 @@ The rows and targets below are not met, with the best figure recorded for each. 
    * - lobe window
      - lobes after the search within 560 to 650 ps at every corner, at nominal and at 3 sigma of
        the bank's mismatch
-     - 666.8 ps at fast_hot in run L, which ends at code 2 with a step of about 51 ps; the other
+     - 666.8 ps at fast_hot in run L, which ends at code 2 with a step of about 39 ps; the other
        locked corners lie within 572.7 to 604.6 ps, and the pulser at the crossed corners with a
        target of 347 periods gave 615.8 ps (fast_low) and 609.5 ps (slow_high)
    * - line fixed delay
