@@ -6,11 +6,11 @@ specification's ranges also allow the crossings below, which every block bench r
 ``make crossed``, outside CI. slow_cold (ss, 1.08 V, -40 C) is a locked corner and is run with
 them as the slow and cold crossing.
 
-The block-bench figures on this page are from run X3, on release 0.3's cells. Release 0.4 changed the
-delay line, its select, the glitch generator, the bias bank and the H-bridge's predrivers, and
-``make crossed`` was not run on them. Of release 0.4's blocks only the range bench (line 1 with
-the bank, trim range, "Range of release 0.4") and the settling bench at fast_low (design notes,
-"Bridge widening against the ring") were run at the crossed corners.
+The block-bench figures on this page are from run X3, on release 0.3's cells. Releases 0.4 and
+0.5 changed the delay line, its select, the glitch generator, the bias bank and the H-bridge, and
+``make crossed`` was not run on them. Of release 0.5's blocks the range bench (trim range, "Range
+of release 0.5"), the bank spread and settling benches (trim range, "Range with stacked diodes")
+and the whole pulser with its search (below) were run at the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,38 @@ The bridge's negative lobe is 78.9 ps shorter than its input pulse at slow_cold 
 bench, where the input pulses have a fixed gap. In the pulser on the extracted core at slow_cold
 the two output lobes are 628.7 to 630.2 and 624.4 to 625.8 ps (run D of the README), within
 6 ps of each other, so the block bench's fixed gap overstates it. No limit applies to the bridge alone.
+
+Pulser with its search
+----------------------
+
+``make pulser_crossed`` runs the pulser bench, search included, at fast_low and slow_high on the
+extracted core with the supply network. It was run once on release 0.5's cells with a target of
+347 periods (commit a2f58de, 2026-12-22, 00:41 to 01:12 UTC, one core each, beside a sign-off
+run), not at the final target of 345, so each search may end one code lower at 345.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final code, TRIM_OK
+     - Trim error, steps
+     - Positive lobe, ps
+     - Negative lobe, ps
+     - Swing, mV
+     - Band energy, %
+   * - fast_low
+     - 3, high
+     - 0.69
+     - 615.8 to 616.4
+     - 615.0 to 615.2
+     - 908
+     - 91.2
+   * - slow_high
+     - 9, high
+     - 0.85
+     - 609.5 to 610.1
+     - 606.5 to 606.9
+     - 1170
+     - 90.0
+
+Both answer each trigger with one doublet, and their lobes lie inside the window of 560 to 650 ps.
