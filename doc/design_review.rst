@@ -488,7 +488,7 @@ Release 0.4 was read as a design review, with its clean-clone CI run, a 30-sampl
 bank with starver replicas, and the doublet bench with 1 nH and 0.5 ohm in series with the supply
 pins. The changed plan (architecture, "Margins, supplies and the drawn macro") was then read by
 itself, which added Y1 to Y5. Release 0.5 builds the fixes on the schematic parts and in the
-drawn core. Run J is the clean-clone ``.ci/run`` of release 0.5 (README, "Results"). A row whose
+drawn core. Run L is the clean-clone ``.ci/run`` of release 0.5 (README, "Results"). A row whose
 figure still misses names its entry in ``signoff/pending``.
 
 .. list-table::
@@ -507,10 +507,11 @@ figure still misses names its entry in ``signoff/pending``.
      - serious
      - Each diode is a stack of five segments of the starver's own 1u/0.5u finger (two fingers a
        segment in the PMOS), so the mirror stays 40 with 25 times the gate area and the combined
-       sigma falls to 0.9 to 1.9 %. The fixed leg is 8 units, and every locked and crossed corner's
-       need lies inside F0 + 2 and F0 + 29 at nominal and at 3 sigma either side.
-     - bank spread bench at the six corners and range bench (trim range, "Bank mismatch");
-       pulser bench (trim_search)
+       sigma falls to 0.9 to 1.9 %. The unit is two reference fingers in 30 and the fixed leg 6
+       units, and every locked and crossed corner's need lies inside F0 + 2 and F0 + 29 at
+       nominal and at 3 sigma either side (8.61 to 33.90 units for the target).
+     - bank spread bench and range bench (trim range, "Range of release 0.5"); pulser bench in
+       run L (trim_search, trim_ok_high)
    * - X2
      - The whole macro reads 938.9 nA at fast_hot, and the bench reads before the bridge's cut
        rails settle.
@@ -541,22 +542,25 @@ figure still misses names its entry in ``signoff/pending``.
      - One code moves the lobe by 33.1 ps at fast_hot against the 30 ps step rule.
      - minor
      - The rule is the lobe window of 560 to 650 ps after the search, which the budget's terms sum
-       to. The stacked bank moves the lobe by 39.2 ps a code at fast_hot.
-     - pulser bench at the four locked corners; range bench at the six corners
+       to. On the widened unit one code moves the lobe by about 39 ps at fast_hot, which ends at
+       code 2 with 666.8 ps in run L.
+     - pulser bench at the four locked corners; pending (``lobe_window``)
    * - X6
      - Drift, the wake rule, the ring's bias shift, the glitch generator's width error and the
        crossed corners were measured on release 0.3's cells.
      - minor
-     - ``make drift``, ``make crossed`` and ``make pulser_crossed`` (the pulser with its search
-       at fast_low and slow_high) run on release 0.5's cells, recorded with their dates.
-     - ``doc/crossed_corners.rst``; pending (``ring_bias_shift``)
+     - ``make pulser_crossed`` runs the pulser with its search at fast_low and slow_high, and
+       ``make drift`` the lobes at code 6 with VDD stepped, both run on release 0.5's cells and
+       recorded with their dates. ``make crossed`` and the ring's bias shift were not run again.
+     - ``doc/crossed_corners.rst``; ``doc/error_budget.rst``; pending (``ring_bias_shift``,
+       ``glitch_width_error``)
    * - X7
      - The sign-off run holds 296 CPU minutes, over what a 2-core machine can finish in CI's time.
      - serious
      - The search counts five windows where it counted seven, and the pulser deck's READY and
        TRIM_OK bridges drive their pads without kit buffers. The tstep argument forces no time
-       points. Each bench's CPU time is in the README.
-     - run J's bench times (README, "Results")
+       points (design notes, "Pulser bench time"). Each bench's time is in the README.
+     - run L's bench times (README, "Results")
    * - X8
      - The documents do not serve an integrator yet.
      - minor
