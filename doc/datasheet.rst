@@ -89,7 +89,7 @@ forming a lobe. The delay from TRIG to the doublet and the gap between the lobes
 `Timing`_, and the doublet at each locked corner is shown below.
 
 .. image:: doublet_corners.png
-   :alt: OUTP - OUTN of the first armed doublet at the four locked corners, run I
+   :alt: OUTP - OUTN of the first armed doublet at the four locked corners, run L
 
 Trim search
 ~~~~~~~~~~~
@@ -122,12 +122,11 @@ falling starts again from the reset synchronizer.
 .. image:: search_typ.png
    :alt: CODE, the ring count of each window and READY during the search at typ
 
-The trace shows the pulser testbench at typ (run I), which wakes at 100 us with RST_N rising 0.1 us
+The trace shows the pulser testbench at typ (run L), which wakes at 100 us with RST_N rising 0.1 us
 later. The short RING_EN pulse at 102.0 us belongs to the search that started then, and a PD pulse
-from 102.1 to 102.3 us aborts it. The whole search after it counts seven windows (grey: 432.5,
-358.5, 311.4, 335.9 and 324.0 periods at codes 16, 8, 4, 6 and 5, then 324.0 and 335.9 at codes 5
-and 6), ends at code 5 and raises READY at 112.26 us. CODE reads 0 while PD is high, because the isolation holds
-it low.
+from 102.1 to 102.3 us aborts it. The whole search after it counts five windows (grey: 465.1,
+371.3, 303.1, 339.4 and 355.9 periods at codes 16, 8, 4, 6 and 7), ends at code 6 and raises READY
+at 109.96 us. CODE reads 0 while PD is high, because the isolation holds it low.
 
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~
@@ -142,7 +141,7 @@ of the switched supply.
 PD low restores the bias and the switched supply. The switched domain comes up in reset whatever
 state its flops power up in, logic_power releases it two CLK edges later, and the search of a
 wake follows. Triggers are accepted again when READY rises. The pulser testbench starts in a
-100 us power-down with CLK stopped until 1 us before the wake. At every locked corner in run I
+100 us power-down with CLK stopped until 1 us before the wake. At every locked corner in run L
 the starved stages held their levels through it, and the wake's search and doublets were clean.
 Because that testbench runs logic_power's function in the cosimulation, the switched supply
 rising behind the header at a wake is not simulated in transistors.
@@ -157,10 +156,10 @@ Trigger rules
 - A TRIG held high across a wake, or across READY rising, fires nothing, and neither does its
   falling edge. The next rising edge fires.
 - Edges of 0.1 to 2 ns are allowed. Measured from the start of each edge, a 2 ns edge starts the
-  doublet 1.04 (fast_hot) to 1.29 ns (slow_cold) later than a 0.1 ns edge (run I, ``make plots``),
+  doublet 1.04 (fast_hot) to 1.29 ns (slow_cold) later than a 0.1 ns edge (run L, ``make plots``),
   of which 0.95 ns is the later mid-point of the slower edge. The lobes of the three armed triggers
-  of the pulser testbench lie within 0.6 ps of each other at typ, 2.2 ps at slow_cold, 1.0 ps at
-  slow_hot and 0.5 ps at fast_hot (run I).
+  of the pulser testbench lie within 1.1 ps of each other at typ, 3.0 ps at slow_cold, 1.4 ps at
+  slow_hot and 0.7 ps at fast_hot (run L).
 
 The pulser testbench at each corner holds TRIG high from inside the power-down across the wake
 and the aborted search, drops and raises it during the whole search, holds it across READY
@@ -194,16 +193,16 @@ Timing
      - ``rtl/trim_ctrl.sv``
    * - PD falling to the first RING_EN
      - 1.91 us (typ)
-     - run I, ``make plots``, PD falling at 102.3 us
+     - run L, ``make plots``, PD falling at 102.3 us
    * - PD falling to READY, whole search
-     - 9.96 us (every locked corner)
-     - run I, ``make plots``
+     - 7.66 us (every locked corner)
+     - run L, ``make plots``
    * - start of a 0.1 ns TRIG edge to the positive lobe's half-peak rise
-     - 660 ps (typ), 996 ps (slow_cold), 1000 ps (slow_hot), 493 ps (fast_hot)
-     - run I, ``make plots``
+     - 610 ps (typ), 945 ps (slow_cold), 935 ps (slow_hot), 448 ps (fast_hot)
+     - run L, ``make plots``
    * - gap between the lobes at half peak
-     - 171 ps (typ), 283 ps (slow_cold), 284 ps (slow_hot), 120 ps (fast_hot)
-     - run I, ``make plots``
+     - 141 ps (typ), 276 ps (slow_cold), 264 ps (slow_hot), 89 ps (fast_hot)
+     - run L, ``make plots``
 
 The first RING_EN comes two synchronizer edges and 37 cycles of waiting after PD falls.
 
@@ -440,7 +439,7 @@ slow_hot. The budget below is kept at fast_hot, where the limit applies.
 
 Release 0.4's wider line, select and glitch generator raised the total from 783.7 nA (run H) to
 1074.8 nA before the glitch generator's and the select's enable PMOS went to 0.2 um, and it was
-938.9 nA in run I. After release 0.4 the glitch generator's PMOS went back to 0.13 um behind
+938.9 nA in run I, release 0.4's sign-off run. After release 0.4 the glitch generator's PMOS went back to 0.13 um behind
 a header of its own, the dummy select became gate-only and the IREF pin switch a short NMOS, and
 the bench reads 866.5 nA with the rails settled (run L). Kit flops leak about 21 nA each at fast_hot (design review, L3), which is why the 34
 flops of the switched logic sit behind the header. The 100 nA stretch target at 85 C is met at
@@ -461,35 +460,35 @@ specification covers it.
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (``make plots``, run I)
+   * - Figure (``make plots``, run L)
      - typ
      - slow_cold
      - slow_hot
      - fast_hot
    * - common-mode peak (mV)
-     - 452
-     - 359
+     - 497
+     - 362
      - 356
-     - 576
+     - 662
    * - common-mode energy over differential energy, same resistance
-     - 0.78
-     - 1.01
-     - 1.15
-     - 0.75
+     - 0.82
+     - 1.05
+     - 1.20
+     - 0.80
    * - share of the common-mode energy in 100 to 960 MHz (%)
-     - 57.2
-     - 55.6
-     - 55.5
-     - 59.1
+     - 58.7
+     - 55.8
+     - 56.4
+     - 60.7
    * - common mode against the doublet, both in band (dB)
-     - -3.1
-     - -2.2
-     - -1.6
-     - -3.0
+     - -2.7
+     - -2.0
+     - -1.4
+     - -2.7
 
-Referred to the same resistance, the in-band common mode is only 1.6 to 3.1 dB below the doublet,
+Referred to the same resistance, the in-band common mode is only 1.4 to 2.7 dB below the doublet,
 so whatever follows the macro must reject it. A balun or common-mode choke with R dB of common-mode
-rejection in the band leaves the common mode at least R + 1.6 dB below the doublet. An antenna fed
+rejection in the band leaves the common mode at least R + 1.4 dB below the doublet. An antenna fed
 directly is driven in its common mode against the board ground, which the testbenches do not model.
 They load the common mode with the two 300 fF pad capacitances only.
 
@@ -497,10 +496,10 @@ Lobe drift and the wake rule
 ----------------------------
 
 The search sets the lobe at the supply and temperature of the wake, and the lobe then follows
-both until the next wake. The figures below are release 0.3's, on its cells at a fixed code 16
-(imbalance deck without mismatch on the schematic with the extracted wire loads, ``make drift``
-of 2026-12-20, 23:05 UTC). ``make drift`` was not run on release 0.4's cells, whose line has a
-smaller part that does not follow the bias, so its supply slope is not known yet.
+both until the next wake. The figures below are from ``make drift`` on release 0.5's cells (run
+L's commit, 2026-12-22, 00:41 to 00:54 UTC): the imbalance deck without mismatch on the extracted
+core with the supply network, at code 6, where typ's search ends. The slow corners end near code
+24, where less of the lobe follows the bias, so their slope there is smaller than at code 6.
 
 .. list-table::
    :header-rows: 1
@@ -510,26 +509,25 @@ smaller part that does not follow the bias, so its supply slope is not known yet
      - Positive lobe against VDD
      - Slope
    * - typ
-     - 603.6, 574.3, 552.3 ps at 1.14, 1.2, 1.26 V
-     - 5.1 ps per % of VDD
+     - 623.3, 605.4, 592.1 ps at 1.14, 1.2, 1.26 V
+     - 3.1 ps per % of VDD
    * - slow_cold
-     - 764.3, 707.5 ps at 1.08, 1.134 V
-     - 11.4 ps per %
+     - 823.0, 786.4 ps at 1.08, 1.134 V
+     - 7.3 ps per %
    * - slow_hot
-     - 761.0, 708.9 ps at 1.08, 1.134 V
-     - 10.4 ps per %
+     - 775.3, 740.7 ps at 1.08, 1.134 V
+     - 6.9 ps per %
    * - fast_hot
-     - 481.6, 471.0 ps at 1.254, 1.32 V
-     - 2.1 ps per %
+     - 512.1, 510.3 ps at 1.254, 1.32 V
+     - 0.4 ps per %
 
-The lobe falls as VDD rises. slow_cold and slow_hot differ only in temperature, and their lobes
-lie within 3.3 ps of each other at both supplies, so at ss devices the lobe moves by less than
-0.03 ps per C at a fixed code and VDD. The other corners were not run against temperature.
+The lobe falls as VDD rises. Temperature was not stepped in this run.
 
-A new search is needed (a PD pulse, which costs one search of about 10 us) when VDD has moved by
-more than 1.7 % or the temperature by more than 20 C since the last one. The supply term then
-stays within the 20 ps of the lobe-width error budget at the steepest corner, slow_cold, and
-20 C moves the lobe by about 0.5 ps at ss. A change of IREF between searches moves the starved
+A new search is needed (a PD pulse, which costs one search of about 8 us) when VDD has moved by
+more than 2.7 % or the temperature by more than 20 C since the last one. The supply term then
+stays within the 20 ps of the lobe-width error budget at the steepest corner of the run,
+slow_cold at code 6. The temperature rule is release 0.3's, from ss devices at a fixed code,
+where 20 C moved the lobe by about 0.5 ps. A change of IREF between searches moves the starved
 part of the lobe and has not been simulated.
 
 Model
@@ -548,35 +546,37 @@ are in the table under `Results`_.
    :header-rows: 1
    :widths: 32 17 17 17 17
 
-   * - Model bench, ``make model`` of release 0.4
+   * - Model bench, ``make model`` of release 0.5
      - typ
      - slow_cold
      - slow_hot
      - fast_hot
    * - code after the model's search
-     - 5
-     - 20
-     - 21
-     - 2
+     - 6
+     - 23
+     - 23
+     - 3
    * - extracted core at that code (ps)
-     - 595.6, 600.1
-     - 572.0, 577.7
-     - 566.7, 571.5
-     - 611.8, 617.1
+     - 604.5, 603.5
+     - 577.0, 576.3
+     - 590.2, 590.0
+     - 607.0, 608.9
    * - model power at 1 MHz
-     - 31.3 uW
-     - 24.0 uW
-     - 24.1 uW
-     - 43.7 uW
+     - 33.1 uW
+     - 25.0 uW
+     - 25.0 uW
+     - 46.3 uW
 
-The model bench of ``make model`` ran on 2026-12-21 from 14:45 to 14:57 UTC at the circuit of
-run I. The model's lobes lie within 1.2 % of the extracted core at every corner, and its search
-raises TRIM_OK at every corner.
+The model bench of ``make model`` ran on 2026-12-22 from 01:15 to 01:20 UTC at the circuit of
+run L. The model's lobes lie within 2.8 % of the extracted core at every corner, and its search
+raises TRIM_OK at every corner. It ends at the transistors' code at typ and slow_cold, one code
+higher at fast_hot and two codes lower at slow_hot, where a code moves the ring by about one
+period.
 
 The records that are too long for the transistor testbenches come from the model. The spectrum of a
 1 MHz train of ten doublets and the average power from 10 kHz to 10 MHz are computed with the typ
 parameters, and the lobe width against code is plotted at every corner with the fitted curve over
-the extracted core's runs, with the 585 ps that the target is set for marked. These records were
+the extracted core's runs, with the 585 ps at the centre of the lobe budget marked. These records were
 made by the ``make model`` above. Their figures are tabled in the Real-number model page,
 "Records".
 
@@ -593,11 +593,11 @@ Integration
 -----------
 
 IREF
-   The macro sinks 4.5 to 5.5 uA through IREF to VSS. The pin rises to at most 348 mV at typ,
-   455 mV at slow_cold, 405 mV at slow_hot and 271 mV at fast_hot between the search and the
-   last trigger (run I, pulser testbench), so a source fed from VDD must hold its current with
-   0.62 V across it at 1.08 V. At power-down the pin rises to VDD and 7.0 nA flows at
-   fast_hot (run I).
+   The macro sinks 4.5 to 5.5 uA through IREF to VSS. The pin rises to at most 337 mV at typ,
+   513 mV at slow_cold, 367 mV at slow_hot and 260 mV at fast_hot between the search and the
+   last trigger (run L, pulser testbench), so a source fed from VDD must hold its current with
+   0.56 V across it at 1.08 V. At power-down the pin rises to VDD and 1.45 nA flows at
+   fast_hot (run L).
    The testbenches feed the pin from a kit PMOS mirror on a separate supply at VDD.
 
 Outputs and pads
