@@ -150,7 +150,10 @@ Unit widened after the glitch generator's change
    9.09 units (fast_hot), 9.65 (fast_low), 12.27 (typ), 14.85 (slow_high), 28.52 (slow_cold)
    and 29.86 (slow_hot). The ring's count flattens at the top of the slow corners' range, 349.2
    periods at code 29 at slow_hot, so the target also moved (trim logic, "Target above the slow
-   corners' reach").
+   corners' reach"). On this bank, with the reference at 4.5 uA, the settling bench's slowest
+   code step takes 9.17 CLK cycles (8 to 4, slow_hot) and its slowest wake 11.74 cycles (code 4,
+   slow_hot), against the settling wait of 13 cycles and the wake wait of 37 (fast_hot, fast_low
+   and slow_hot, 2026-12-22, 01:23 UTC), so both waits stay.
 
 Pin switch at minimum length
    The 0.5u/1u pin switch leaked 7.0 nA into IREF at fast_hot against the 3 nA that the
