@@ -71,7 +71,7 @@ time step at both slow corners. This is an open item (see `Unmet`_). The power t
 logic_power in transistors with the switched outputs held at code 6, and the powerdown testbench
 holds logic_power and the flow's netlist of the switched logic as kit-cell transistors. The model
 bench fits its parameters to the extracted core with kit buffers in place of the logic's
-outputs. The plots of this datasheet, and the figures marked ``make plots``, come from PLOTS_RUN's
+outputs. The plots of this datasheet, and the figures marked ``make plots``, come from run L's
 pulser waveforms at the four locked corners through ``doc/plots.py``.
 
 Operation
