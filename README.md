@@ -115,6 +115,11 @@ generator's PMOS are at minimum length behind a header of its own, the dummy sel
 and the IREF pin switch is a short NMOS. TRIM_OK comes from the search's own trials, which also
 takes two of the seven count windows out of every search.
 
+The doublet, its spectrum, the search and the output common mode are plotted in `doc/` from run
+L's pulser waveforms by `make plots`. The datasheet (`doc/datasheet.rst`) gives the operation,
+timing and budgets. The drawn core (320.1 by 56.7 um) is in `doc/core_layout.png`, plotted from
+the built GDS by `layout/plot.py`.
+
 ### Bench times
 
 Each run's time is the span of its run folder's files in run L, where the benches of a sign-off
