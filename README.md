@@ -38,7 +38,7 @@ core.
 ## Results
 
 The table gives the figures of run L, the `.ci/run` of commit e71a3b9 in a clean clone with an
-empty HOME (2026-12-22, 01:13 to END_L UTC, on this 8-core machine, alone): VERDICT_LINE. The
+empty HOME (2026-12-22, 01:13 to 02:01 UTC, on this 8-core machine, alone): `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`, and `SIGNOFF OPEN lompulse (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with 178 tests passed and exit 0. The
 pulser, power and doublet benches run the whole pulser at transistor level in ngspice with the
 extracted core (both delay lines, the selects, the gap stage, the arm latch, the ring buffers,
 the gate-only dummy select, the glitch generator with its header and the H-bridge on VDDO and
@@ -128,11 +128,23 @@ one core before the supply network, design notes, "Pulser bench time").
 
 | Bench | Corners | Time a run | Total | Source |
 |---|---|---|---|---|
-TIMES_TABLE
+| Bench | Corners | Time a run | Total |
+|---|---|---|---|
+| pulser | typ, slow_cold, slow_hot, fast_hot | 23.5, 21.2, 20.0, 27.4 min | 92.1 min |
+| imbalance | typ, 30 mismatch samples | up to 1.1 min | 29.0 min |
+| powerdown | fast_hot, slow_hot | 18.3, 14.7 min | 33.0 min |
+| power | typ | 6.7 min | 6.7 min |
+| doublet | typ | 0.7 min | 0.7 min |
+| model | four corners | about 1 to 2 min | about 6 min |
+| logic | no corner | under 10 s | under 10 s |
+| flow | no corner, on 2 cores | about 1 min | about 2 min |
+| planted faults | powerdown at fast_hot, logic, model at four corners | 17.2 min in all | about 20 min |
+| `signoff run signoff/core.toml` | four corners | up to 1.8 min | 7.2 min |
 
-The whole `.ci/run` took WALL_K minutes of wall time and CPU_K CPU minutes (user time) in run L,
-against 77.9 and 296 in run I. On a 2-core machine that is about HALF_K minutes of simulation,
-inside the 120 minutes that CI may have, and the longest single run is the pulser at LONGEST_K.
+The whole `.ci/run` took 48.1 minutes of wall time and 192.3 CPU minutes (user time) in run L,
+against 77.9 and 296 in run I. On a 2-core machine that is about 110 minutes, close to the 120 minutes that CI may have,
+because the planted power-down fault runs its 17-minute bench alone after the spec check. The
+longest single run is the pulser at fast_hot, 27.4 minutes.
 
 ## Commands
 
@@ -176,7 +188,7 @@ that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something fail
 CI (`.ci/run`) builds the layout and the logic, runs the tests and then `signoff run` on each
 configuration, and prints the pending list.
 
-In run L (2026-12-22, 01:13 to END_L UTC), SIGNOFF_TEXT The clean clone had no `../shared`
+In run L (2026-12-22, 01:13 to 02:01 UTC), `signoff run signoff/core.toml` ended with `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`, and `signoff run signoff/lompulse.toml` with `SIGNOFF OPEN lompulse (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 23 of 24 items, the one open item being the project's row powerdown_budget (866.5 nA against 650 nA), and its three planted faults were caught. `.ci/run` exited with 0 after 178 tests passed. The clean clone had no `../shared`
 beside it, so the lock check was not applicable there; `signoff run signoff/lompulse.toml --only
 lock` in the working copy passed 2 of 2 items. `signoff/pending` holds the project's own rows
 (the plan's rules that release 0.5 does not meet yet and the open items of the benches) and the
