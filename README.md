@@ -193,7 +193,8 @@ beside it, so the lock check was not applicable there; `signoff run signoff/lomp
 lock` in the working copy passed 2 of 2 items. `signoff/pending` holds the project's own rows
 (the plan's rules that release 0.5 does not meet yet and the open items of the benches) and the
 project's row powerdown_budget. The commits after e71a3b9 change only documents, the records of
-`make model` and `make plots`, and the reasons of `signoff/pending`.
+`make model` and `make plots`, the reasons of `signoff/pending`, and a comment and the legend of
+the lobe plot in `measurements/model_records.py` (its 6 tests pass).
 
 ## Requirements
 
