@@ -5,9 +5,9 @@ Each lobe must be 500 to 700 ps wide at every corner, with the code that the sea
 The search keeps the largest code whose ring count is at or below the target, so a lobe ends at or
 above the width that the target gives. The model bench's fit at typ (2026-12-21, 23:44 UTC) puts
 a 585 ps output lobe at 355.3 periods in 400 ns, but the slow corners reach only 349 to 358
-periods at code 29, so the target is 347 periods, where the same fit gives a lobe of about 600 ps
-at typ (trim logic, "Target above the slow corners' reach"). Systematic terms add linearly and
-only the line-to-line mismatch is random. Run L is the clean-clone ``.ci/run`` of release 0.5
+periods at code 29, so the target is 345 periods, where typ's search in run L ends at code 6
+with lobes of 603.6 to 604.6 ps (trim logic, "Target above the slow corners' reach"). Systematic
+terms add linearly and only the line-to-line mismatch is random. Run L is the clean-clone ``.ci/run`` of release 0.5
 (README, "Results"), which simulates the extracted core with 1 nH and 0.5 ohm on every supply
 pin; other runs are named where they are used. The table follows the plan's (architecture,
 "Budgets").
@@ -25,7 +25,7 @@ pin; other runs are named where they are used. The table follows the plan's (arc
        the bound, because it ends at 8 units of the widened bank (open, ``lobe_window``).
    * - count quantisation
      - +/- 2 ps
-     - One count in about 347 (0.29 %), 1.7 ps of a 600 ps lobe.
+     - One count in about 345 (0.29 %), 1.7 ps of a 600 ps lobe.
    * - ring against lone lobe over corners
      - +/- 20 ps
      - The positive lobe after the search less the ring's half period at the final code, from

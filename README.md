@@ -85,7 +85,7 @@ logic_power and the flow's netlist as kit-cell transistors behind the header.
 Each pulser figure is given for the three armed triggers of the run (two with 0.1 ns edges and one
 with a 2 ns edge), as a range where they differ, and the swing and the band energy are the least
 of the three. The searches end at codes 6, 23, 25 and 2 (typ, slow_cold, slow_hot, fast_hot) against the
-target of 347 periods, and every search raises TRIM_OK. The trim error is |N_target - N(CODE)|
+target of 345 periods, and every search raises TRIM_OK. The trim error is |N_target - N(CODE)|
 over N(CODE+1) - N(CODE), from the ring period on node B in the windows where the search counted
 the final code and the code above it. After the search the lobes lie between 572.7 and
 666.8 ps. The positive lobe less the ring's half period at the final code is +15.3, -5.8, +6.4 and +38.1 ps (typ,
