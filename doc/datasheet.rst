@@ -526,12 +526,11 @@ The lobe falls as VDD rises. The slow_cold and slow_hot rows differ only in temp
 A new search is needed (a PD pulse, which costs one search of about 8 us) when VDD has moved by
 more than 2.7 % or the temperature by more than 20 C since the last one. The supply term then
 stays within the 20 ps of the lobe-width error budget at the steepest corner of the run,
-slow_cold at code 6. The temperature term is from the slow_cold and slow_hot rows: with ss
-devices at code 6 and 1.08 V the lobe moves from 823.0 ps at -40 C to 775.3 ps at 85 C, 47.7 ps
-over 125 C, or about 7.6 ps per 20 C. The 20 C rule therefore adds a temperature term of about
-7.6 ps to the supply term of up to 19.7 ps, so the two together are not held within the budget's
-20 ps. A change of IREF between searches moves the starved part of the lobe and has not been
-simulated.
+slow_cold at code 6. The table's slow_cold and slow_hot rows give 823.0 ps at -40 C and
+775.3 ps at 85 C at 1.08 V, 47.7 ps over 125 C, so the 20 C rule adds a temperature term of
+about 7.6 ps to the supply term of up to 19.7 ps, and the two together are not held within the
+budget's 20 ps. A change of IREF between searches moves the starved part of the lobe and has not
+been simulated.
 
 Model
 -----

@@ -7,10 +7,10 @@ above the width that the target gives. The model bench's fit at typ (2026-12-21,
 a 585 ps output lobe at 355.3 periods in 400 ns, but the slow corners reach only 349 to 358
 periods at code 29, so the target is 345 periods, where typ's search in run L ends at code 6
 with lobes of 603.6 to 604.6 ps (trim logic, "Target above the slow corners' reach"). Systematic
-terms add linearly and only the line-to-line mismatch is random. Run L is the clean-clone ``.ci/run`` of release 0.5
-(README, "Results"), which simulates the extracted core with 1 nH and 0.5 ohm on every supply
-pin; other runs are named where they are used. The table follows the plan's (architecture,
-"Budgets").
+terms add linearly and only the line-to-line mismatch is random. Run L is the clean-clone
+``.ci/run`` of release 0.5 (README, "Results"), which simulates the extracted core with 1 nH and
+0.5 ohm on every supply pin; other runs are named where they are used. The table follows the
+plan's (architecture, "Budgets").
 
 .. list-table::
    :header-rows: 1
